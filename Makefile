@@ -1,0 +1,76 @@
+# ------------------------------------------------------------------------------
+# Makefile              Build, simulate and sign off elm-railkeep
+# ------------------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PYTHON     ?= python3
+CONFIG     := signoff/elm-railkeep.toml
+CORNER     ?= typical
+VIN        ?=
+TEMP       ?=
+BLOCK      ?= cmp
+N          ?= 50
+
+LEAVES     := ref_ladder bias zone_comparator strongarm power_array c_out
+NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
+PAGES      := 0 1 2 3
+COSIM      := $(PAGES:%=build/cosim/railkeep_cosim_page%.so)
+RTL        := rtl/railkeep_ctrl.sv rtl/railkeep_cosim.sv
+
+export PDK := ihp-sg13g2
+export TMPDIR ?= /tmp
+
+AT_FLAG    := $(if $(VIN),--at vdd=$(VIN)) $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: all netlist cosim sim mc test pytest signoff clean
+
+all: netlist cosim
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
+	scripts/netlist.sh build/netlist $<
+
+cosim: $(COSIM)
+
+build/cosim/railkeep_cosim_page%.so: $(RTL) scripts/cosim.sh
+	scripts/cosim.sh $* $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+sim: all
+	signoff sim $(CONFIG) load_step --corner $(CORNER) $(AT_FLAG)
+
+mc: all
+ifeq ($(BLOCK),cmp)
+	signoff sim $(CONFIG) offset_mc --corner slow --samples $(N)
+else
+	@echo "make mc: no Monte Carlo bench for BLOCK=$(BLOCK) (cmp is the one)" >&2; exit 1
+endif
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

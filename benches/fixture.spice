@@ -1,0 +1,60 @@
+* ------------------------------------------------------------------------------
+* fixture.spice         Regulator testbench sources and loads
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Supply, reference and bias
+* ------------------------------------------------------------------------------
+
+vsupply   supply    0          {vdd}
+rsupply   supply    vin_node   1
+csupply   vin_node  0          100p
+vin       vin_node  VIN        0
+
+vreference ref_src  0          1.0
+rreference ref_src  ref_node   100
+vref      ref_node  VREF       0
+
+vbias_sup bias_sup  0          {vdd}
+ibias_src bias_sup  bias_node  5u
+vibias    bias_node IBIAS      0
+
+* ------------------------------------------------------------------------------
+* Clock, enable and warm-start pins
+* ------------------------------------------------------------------------------
+
+vclock    clk_src   0  pulse(0 {vdd} 12.5n 0.2n 0.2n 12.3n 25n)
+rclock    clk_src   CLK 50
+venable   en_src    0  pulse(0 {vdd} {t_enable} 0.2n 0.2n 1 2)
+renable   en_src    EN 50
+
+* ------------------------------------------------------------------------------
+* Regulator
+* ------------------------------------------------------------------------------
+
+xdut VIN 0 VOUT VREF IBIAS CLK EN LOCKED
++ CODE[10] CODE[9] CODE[8] CODE[7] CODE[6] CODE[5] CODE[4] CODE[3]
++ CODE[2] CODE[1] CODE[0] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0
++ elm_railkeep
+
+cread_locked LOCKED 0 10f
+cread_trim4  TRIM[4] 0 10f
+cread_trim3  TRIM[3] 0 10f
+cread_trim2  TRIM[2] 0 10f
+cread_trim1  TRIM[1] 0 10f
+cread_trim0  TRIM[0] 0 10f
+
+* ------------------------------------------------------------------------------
+* Load sink
+* ------------------------------------------------------------------------------
+
+* Kit NMOS mirror, 1:10 from the deck's reference current into LOADREF. Its
+* current collapses as VOUT nears ground, where an ideal sink would pull VOUT
+* negative before the array is on.
+vload_sup load_sup  0          2.0
+xload_ref LOADREF   LOADREF 0 0 sg13_lv_nmos w=20u l=1u ng=2 m=1
+xload     load_node LOADREF 0 0 sg13_lv_nmos w=20u l=1u ng=2 m=10
+vload     VOUT      load_node  0

@@ -1,0 +1,21 @@
+load_release: whole sequence at 3 mA, then release to 0.1 mA in 20 ns at 8 us
+
+.param t_enable=0.1u
+.include $ROOT/spice/droop_path.spice
+.include $ROOT/spice/elm_railkeep.spice
+.include $ROOT/benches/fixture.spice
+
+iload_ref load_sup LOADREF pwl(0 300u 8u 300u 8.02u 10u)
+
+.options method=gear reltol=1e-4
+.save v(VOUT) v(LOCKED)
+
+.control
+tran 0.2n 12u
+let vout = v(VOUT)
+let locked = v(LOCKED)
+set wr_singlescale
+set wr_vecnames
+wrdata load_release.dat vout locked
+.endc
+.end

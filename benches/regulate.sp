@@ -1,0 +1,34 @@
+regulate: enable, calibration, lock and steady state at a fixed load
+
+.param iload=3m
+.param t_enable=0.1u
+.include $ROOT/spice/droop_path.spice
+.include $ROOT/spice/elm_railkeep.spice
+.include $ROOT/benches/fixture.spice
+
+iload_ref load_sup LOADREF {iload/10}
+
+.options method=gear reltol=1e-4
+.save v(VOUT) v(LOCKED) v(xdut.CAL) v(xdut.VT) v(xdut.ZH) v(xdut.ZL) v(xdut.ZL1)
++ v(TRIM[4]) v(TRIM[3]) v(TRIM[2]) v(TRIM[1]) v(TRIM[0]) i(vload)
+
+.control
+tran 0.2n 8u
+let vout = v(VOUT)
+let locked = v(LOCKED)
+let cal = v(xdut.CAL)
+let vt = v(xdut.VT)
+let zh = v(xdut.ZH)
+let zl = v(xdut.ZL)
+let zl1 = v(xdut.ZL1)
+let trim4 = v(TRIM[4])
+let trim3 = v(TRIM[3])
+let trim2 = v(TRIM[2])
+let trim1 = v(TRIM[1])
+let trim0 = v(TRIM[0])
+let iload = i(vload)
+set wr_singlescale
+set wr_vecnames
+wrdata regulate.dat vout locked cal vt zh zl zl1 trim4 trim3 trim2 trim1 trim0 iload
+.endc
+.end

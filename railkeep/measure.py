@@ -1,0 +1,238 @@
+# ------------------------------------------------------------------------------
+# measure.py            Regulator figures from transient waveforms
+# ------------------------------------------------------------------------------
+"""Figures of the regulate, load_step, load_release and quiescent benches.
+
+Each bench writes its waveforms with ngspice's ``wrdata`` (``wr_singlescale``
+and ``wr_vecnames`` set) into its run folder, and this module prints the
+figures as ``name = number`` lines. A figure that the waveform can't give is
+not printed, and a missing or garbled file ends the run with an error.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+TARGET_V = 0.800
+BAND_V = 0.015
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform file
+# ------------------------------------------------------------------------------
+
+def load_table(path, required):
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'")
+    if not header:
+        raise MeasureError(f"{path}: empty file")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    table = {name.lower(): data[:, column] for column, name in enumerate(header)}
+    for name in ["time"] + list(required):
+        if name.lower() not in table:
+            raise MeasureError(f"{path}: no column {name} (has {', '.join(header)})")
+    if np.any(np.diff(table["time"]) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Waveform measures
+# ------------------------------------------------------------------------------
+
+def window(time, value, start, stop):
+    if start >= stop:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, value)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([edges[0]], value[inside], [edges[1]])))
+
+
+def mean(time, value, start, stop):
+    t, v = window(time, value, start, stop)
+    return float(trapezoid(v, t) / (stop - start))
+
+
+def extremes(time, value, start, stop):
+    t, v = window(time, value, start, stop)
+    return float(v.min()), float(v.max())
+
+
+def settle_time(time, value, start, target=TARGET_V, band=BAND_V):
+    """Time from start until value last enters target +- band, None if it ends outside."""
+    after = time >= start
+    t, v = time[after], value[after]
+    if len(t) == 0:
+        raise MeasureError(f"no samples after {start:g} s")
+    outside = np.abs(v - target) > band
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(t[last + 1] - start)
+
+
+def rising_edges(time, value, threshold, start, stop):
+    t, v = window(time, value, start, stop)
+    high = v > threshold
+    return int(np.count_nonzero(high[1:] & ~high[:-1]))
+
+
+def level_at(time, value, when, threshold):
+    return bool(np.interp(when, time, value) > threshold)
+
+
+def signed_trim(bits):
+    """Sign-magnitude trim word, bits[0] the sign, then magnitude MSB first."""
+    sign, magnitude = bits[0], bits[1:]
+    value = 0
+    for bit in magnitude:
+        value = 2 * value + int(bit)
+    return -value if sign else value
+
+
+# ------------------------------------------------------------------------------
+# Bench figures
+# ------------------------------------------------------------------------------
+
+def regulate(table, vdd, enable, start, stop):
+    time, vout = table["time"], table["vout"]
+    logic = vdd / 2
+    figures = {}
+
+    locked = level_at(time, table["locked"], stop, logic)
+    figures["locked"] = int(locked)
+    average = mean(time, vout, start, stop)
+    low, high = extremes(time, vout, start, stop)
+    figures["vout_mean_mv"] = 1e3 * average
+    figures["vout_error_mv"] = 1e3 * abs(average - TARGET_V)
+    figures["ripple_mv"] = 1e3 * (high - low)
+    figures["peak_error_mv"] = 1e3 * max(abs(high - TARGET_V), abs(low - TARGET_V))
+
+    settled = settle_time(time, vout, enable)
+    if settled is not None:
+        figures["settle_us"] = 1e6 * settled
+
+    # a count taken while unlocked would pass on ignored flags, so it is -1
+    if locked:
+        figures["zone_events"] = sum(rising_edges(time, table[name], logic, start, stop)
+                                     for name in ("zh", "zl", "zl1"))
+    else:
+        figures["zone_events"] = -1
+
+    cal = table["cal"]
+    calibrating = (time > enable) & (cal > logic)
+    if calibrating.any():
+        cal_start, cal_stop = time[calibrating][0], time[calibrating][-1]
+        settle = min(0.5e-6, (cal_stop - cal_start) / 2)
+        if cal_stop - cal_start > 2 * settle and settle > 0:
+            figures["vt_cal_mv"] = 1e3 * mean(time, table["vt"], cal_start + settle, cal_stop)
+
+    figures["load_ma"] = 1e3 * mean(time, table["iload"], start, stop)
+
+    bits = [level_at(time, table[f"trim{bit}"], stop, logic) for bit in (4, 3, 2, 1, 0)]
+    figures["trim_code"] = signed_trim(bits)
+    return figures
+
+
+def step_response(table, vdd, step, before, stop, prefix=""):
+    """Figures around a load change at time step, judged before it and in the last microsecond."""
+    time, vout = table["time"], table["vout"]
+    logic = vdd / 2
+    figures = {}
+
+    locked = level_at(time, table["locked"], step, logic)
+    low_before, high_before = extremes(time, vout, before, step)
+    held = max(abs(low_before - TARGET_V), abs(high_before - TARGET_V)) <= BAND_V
+    low_after, high_after = extremes(time, vout, step, stop)
+    low_end, high_end = extremes(time, vout, stop - 1e-6, stop)
+    recovered = max(abs(low_end - TARGET_V), abs(high_end - TARGET_V)) <= BAND_V
+
+    figures[prefix + "regulated"] = int(locked and held and recovered)
+    figures[prefix + "undershoot_mv"] = 1e3 * (TARGET_V - low_after)
+    figures[prefix + "peak_after_mv"] = 1e3 * (high_after - TARGET_V)
+    settled = settle_time(time, vout, step)
+    if settled is not None:
+        figures[prefix + "recovery_us"] = 1e6 * settled
+    return figures
+
+
+def quiescent(table, start, stop):
+    total = table["ivin"] + table["ivref"] + table["iibias"] - table["iload"]
+    return {"analog_ua": 1e6 * mean(table["time"], total, start, stop)}
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+REQUIRED = {
+    "regulate": ["vout", "locked", "cal", "vt", "zh", "zl", "zl1", "iload"] + [f"trim{bit}" for bit in range(5)],
+    "load_step": ["vout", "locked"],
+    "load_release": ["vout", "locked"],
+    "quiescent": ["ivin", "ivref", "iibias", "iload"],
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="railkeep.measure")
+    parser.add_argument("bench", choices=sorted(REQUIRED))
+    parser.add_argument("--data", help="waveform file (default: BENCH.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="logic supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--enable-us", type=float, default=0.1)
+    parser.add_argument("--step-us", type=float, default=8.0)
+    parser.add_argument("--start-us", type=float, default=7.0)
+    parser.add_argument("--stop-us", type=float, default=8.0)
+    args = parser.parse_args(argv)
+
+    try:
+        path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.bench + ".dat")
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        table = load_table(path, REQUIRED[args.bench])
+        start, stop, step = 1e-6 * args.start_us, 1e-6 * args.stop_us, 1e-6 * args.step_us
+        if args.bench == "regulate":
+            figures = regulate(table, vdd, 1e-6 * args.enable_us, start, stop)
+        elif args.bench == "load_step":
+            figures = step_response(table, vdd, step, start, stop)
+        elif args.bench == "load_release":
+            figures = step_response(table, vdd, step, start, stop, prefix="release_")
+        else:
+            figures = quiescent(table, start, stop)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"railkeep.measure: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,438 @@
+// -----------------------------------------------------------------------------
+// railkeep_ctrl.sv        Power array controller, trim to tracking
+// -----------------------------------------------------------------------------
+
+module railkeep_ctrl (
+    input  logic        clk,
+    input  logic        en,
+    input  logic        cmp,
+    input  logic        zh,
+    input  logic        zl,
+    input  logic        zl1,
+    input  logic        preset,
+    input  logic [10:0] preset_code,
+    input  logic [4:0]  preset_trim,
+    output logic [15:0] coarse,
+    output logic [63:0] fine,
+    output logic [4:0]  trim,
+    output logic        cal,
+    output logic        zen,
+    output logic        locked,
+    output logic [10:0] code
+);
+
+    // -------------------------------------------------------------------------
+    // Constants
+    // -------------------------------------------------------------------------
+
+    localparam logic [10:0] CODE_MAX      = 11'd1088;
+    localparam logic [10:0] CODE_START    = 11'd544;
+    localparam logic [8:0]  STEP_START    = 9'd256;
+    localparam logic [8:0]  STEP_RELOCK   = 9'd32;
+    localparam logic [6:0]  BIAS_CYCLES   = 7'd16;
+    localparam logic [6:0]  SETTLE_CYCLES = 7'd2;
+    localparam logic [6:0]  SLOT_CYCLES   = 7'd18;
+    localparam logic [4:0]  VOTE_MAJORITY = 5'd9;
+    localparam logic [6:0]  SEARCH_CYCLES = 7'd127;
+    localparam logic [2:0]  LOCK_TURNS    = 3'd4;
+    localparam logic [6:0]  LOCK_HOLDS    = 7'd16;
+    localparam logic [3:0]  DOWN_BLOCK    = 4'd8;
+    localparam logic [1:0]  MOVE_SPACING  = 2'd3;
+
+    typedef enum logic [1:0] {OFF, CAL, SEARCH, TRACK} state_t;
+
+    // Warm start is not built in this cut
+    logic unused_preset;
+    assign unused_preset = ^{preset, preset_code, preset_trim};
+
+    // -------------------------------------------------------------------------
+    // Reset synchroniser
+    // -------------------------------------------------------------------------
+
+    logic [1:0] release_sync;
+    logic       rst_n;
+
+    always_ff @(posedge clk or negedge en)
+        if (!en) release_sync <= 2'b00;
+        else     release_sync <= {release_sync[0], 1'b1};
+
+    assign rst_n = release_sync[1];
+
+    // -------------------------------------------------------------------------
+    // Comparator capture
+    // -------------------------------------------------------------------------
+
+    // The StrongARM can resolve late near its threshold, so this register is
+    // the only one that samples cmp and every decision is taken from it.
+    logic decision;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) decision <= 1'b0;
+        else        decision <= cmp;
+
+    // -------------------------------------------------------------------------
+    // Zone flags
+    // -------------------------------------------------------------------------
+
+    logic [2:0] zone_in, zone_held, zone_meta, zone_sync, zone_last;
+    logic [2:0] zone_event, zone_clear;
+    logic       zone_low;
+
+    assign zone_in    = {zl1, zl, zh};
+    assign zone_event = zone_sync & zone_last;
+    assign zone_clear = zone_event | {3{~locked}};
+    assign zone_low   = zone_event[1] | zone_event[2];
+
+    // A flag shorter than a clock sets its flop asynchronously and stays set
+    // until the synchronised copy has been seen for two cycles.
+    for (genvar i = 0; i < 3; i++) begin : g_zone
+        logic flag, held;
+
+        assign flag         = zone_in[i];
+        assign zone_held[i] = held;
+
+        always_ff @(posedge clk or posedge flag)
+            if (flag)               held <= 1'b1;
+            else if (zone_clear[i]) held <= 1'b0;
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            zone_meta <= 3'b000;
+            zone_sync <= 3'b000;
+            zone_last <= 3'b000;
+        end else begin
+            zone_meta <= zone_held;
+            zone_sync <= zone_meta;
+            zone_last <= zone_sync;
+        end
+
+    // -------------------------------------------------------------------------
+    // Helpers
+    // -------------------------------------------------------------------------
+
+    function automatic logic [4:0] to_sign_magnitude(logic sign, logic signed [5:0] value);
+        return {sign, 4'(sign ? -value : value)};
+    endfunction
+
+    function automatic logic [15:0] coarse_of(logic [4:0] blocks);
+        for (int i = 0; i < 16; i++) coarse_of[i] = blocks > 5'(i);
+    endfunction
+
+    // Above 1023 the coarse bank is full and the remainder, up to 64, is fine
+    function automatic logic [63:0] fine_of(logic full, logic [6:0] low);
+        logic [6:0] units;
+        units = full ? low : {1'b0, low[5:0]};
+        for (int j = 0; j < 64; j++) fine_of[j] = units > 7'(j);
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // State registers
+    // -------------------------------------------------------------------------
+
+    state_t      state,      state_d;
+    logic [6:0]  count,      count_d;
+    logic [2:0]  slot,       slot_d;
+    logic [4:0]  votes,      votes_d;
+    logic        cal_sign,   cal_sign_d;
+    logic [3:0]  cal_mag,    cal_mag_d;
+    logic [10:0] level,      level_d;
+    logic [8:0]  step,       step_d;
+    logic        last_up,    last_up_d;
+    logic        last_valid, last_valid_d;
+    logic        upper,      upper_d;
+    logic        high_first, high_first_d;
+    logic        primed,     primed_d;
+    logic [2:0]  turns,      turns_d;
+    logic [3:0]  block,      block_d;
+    logic        pinned,     pinned_d;
+    logic [10:0] bracket,    bracket_d;
+    logic        bracketed,  bracketed_d;
+    logic [10:0] level_last, level_older;
+    logic [1:0]  quiet,      quiet_d;
+
+    logic [10:0] code_d;
+    logic [4:0]  trim_d;
+    logic        cal_d, locked_d;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state      <= OFF;
+            count      <= '0;
+            slot       <= '0;
+            votes      <= '0;
+            cal_sign   <= 1'b0;
+            cal_mag    <= '0;
+            level      <= '0;
+            step       <= '0;
+            last_up    <= 1'b0;
+            last_valid <= 1'b0;
+            upper      <= 1'b0;
+            high_first <= 1'b0;
+            primed     <= 1'b0;
+            turns      <= '0;
+            block      <= '0;
+            pinned     <= 1'b0;
+            quiet      <= '0;
+            bracket    <= '0;
+            bracketed  <= 1'b0;
+            level_last <= '0;
+            level_older <= '0;
+        end else begin
+            state      <= state_d;
+            count      <= count_d;
+            slot       <= slot_d;
+            votes      <= votes_d;
+            cal_sign   <= cal_sign_d;
+            cal_mag    <= cal_mag_d;
+            level      <= level_d;
+            step       <= step_d;
+            last_up    <= last_up_d;
+            last_valid <= last_valid_d;
+            upper      <= upper_d;
+            high_first <= high_first_d;
+            primed     <= primed_d;
+            turns      <= turns_d;
+            block      <= block_d;
+            pinned     <= pinned_d;
+            quiet      <= quiet_d;
+            bracket    <= bracket_d;
+            bracketed  <= bracketed_d;
+            level_last <= level;
+            level_older <= level_last;
+        end
+
+    // -------------------------------------------------------------------------
+    // Next state
+    // -------------------------------------------------------------------------
+
+    logic signed [5:0] trim_value, trim_plus, trim_minus;
+    logic [4:0]        votes_total;
+    logic              majority, move_up, move_down, turn, blocked, down_allowed;
+    logic [8:0]        step_use;
+    logic [11:0]       level_sum;
+    logic [10:0]       level_top, origin;
+    logic [11:0]       midpoint;
+    logic [3:0]        trial_bit;
+
+    always_comb begin
+        trim_value = cal_sign ? -$signed({2'b00, cal_mag}) : $signed({2'b00, cal_mag});
+        trim_plus  = (trim_value == 6'sd15)  ? trim_value : trim_value + 6'sd1;
+        trim_minus = (trim_value == -6'sd15) ? trim_value : trim_value - 6'sd1;
+
+        state_d      = state;
+        count_d      = count;
+        slot_d       = slot;
+        votes_d      = votes;
+        cal_sign_d   = cal_sign;
+        cal_mag_d    = cal_mag;
+        level_d      = level;
+        step_d       = step;
+        last_up_d    = last_up;
+        last_valid_d = last_valid;
+        upper_d      = ~upper;
+        high_first_d = high_first;
+        primed_d     = primed;
+        turns_d      = turns;
+        pinned_d     = pinned;
+        bracket_d    = bracket;
+        bracketed_d  = bracketed;
+        quiet_d      = quiet;
+        code_d       = code;
+        trim_d       = trim;
+        cal_d        = cal;
+        locked_d     = locked;
+
+        votes_total = votes + 5'(decision);
+        majority    = votes_total >= VOTE_MAJORITY;
+        trial_bit   = 4'b1000 >> (slot - 3'd1);
+        move_up     = 1'b0;
+        move_down   = 1'b0;
+        turn        = 1'b0;
+        blocked     = 1'b0;
+        step_use    = step;
+        level_sum   = {1'b0, level} + {3'b000, step_use};
+        level_top   = 11'(level_sum);
+        midpoint    = ({1'b0, bracket} + {1'b0, level_older}) >> 1;
+        origin      = level;
+
+        // Downward block, counted in 20 MHz updates
+        block_d = block;
+        if (locked && zone_low) block_d = DOWN_BLOCK;
+        else if (block != 4'd0 && upper) block_d = block - 4'd1;
+        down_allowed = block == 4'd0;
+
+        case (state)
+
+            // Bias start-up
+            OFF: begin
+                code_d  = '0;
+                trim_d  = '0;
+                cal_d   = 1'b1;
+                count_d = count + 7'd1;
+                if (count == BIAS_CYCLES - 7'd1) begin
+                    state_d    = CAL;
+                    count_d    = '0;
+                    slot_d     = '0;
+                    votes_d    = '0;
+                    cal_sign_d = 1'b0;
+                    cal_mag_d  = '0;
+                end
+            end
+
+            // Offset trim, sign first, then magnitude MSB first
+            CAL: begin
+                count_d = count + 7'd1;
+                if (count >= SETTLE_CYCLES) votes_d = votes_total;
+                if (count == SLOT_CYCLES - 7'd1) begin
+                    if (slot == 3'd0) cal_sign_d = ~majority;
+                    else if (majority ^ cal_sign) cal_mag_d = cal_mag | trial_bit;
+                    count_d = '0;
+                    votes_d = '0;
+                    slot_d  = slot + 3'd1;
+                    trim_d  = {cal_sign_d, cal_mag_d | (4'b1000 >> slot)};
+                    if (slot == 3'd4) begin
+                        state_d      = SEARCH;
+                        level_d      = CODE_START;
+                        step_d       = STEP_START;
+                        last_valid_d = 1'b0;
+                        code_d       = CODE_START;
+                        trim_d       = {cal_sign_d, cal_mag_d};
+                        cal_d        = 1'b0;
+                    end
+                end
+            end
+
+            // Halving search, first cycle skipped for the stale decision
+            SEARCH: begin
+                count_d = count + 7'd1;
+                if (step == '0 || count == SEARCH_CYCLES) begin
+                    state_d      = TRACK;
+                    count_d      = '0;
+                    turns_d      = '0;
+                    last_valid_d = 1'b0;
+                    primed_d     = 1'b0;
+                    quiet_d      = MOVE_SPACING;
+                    upper_d      = 1'b1;
+                    code_d       = level;
+                    trim_d       = to_sign_magnitude(trim_plus < 0, trim_plus);
+                end else if (count != '0) begin
+                    move_up  = ~decision;
+                    turn     = last_valid && (move_up != last_up);
+                    step_use = turn ? step >> 1 : step;
+
+                    // A turn is seen two cycles late and the output node
+                    // integrates, so N goes back to the middle of the last two
+                    // turning points, which is where the charge balances. For
+                    // a static load this is the usual half step back.
+                    if (turn) begin
+                        origin      = level_older;
+                        bracket_d   = level_older;
+                        bracketed_d = 1'b1;
+                    end
+
+                    if (turn && bracketed) begin
+                        level_d = 11'(midpoint);
+                    end else if (step_use != '0) begin
+                        if (move_up) begin
+                            level_sum = {1'b0, origin} + {3'b000, step_use};
+                            level_top = 11'(level_sum);
+                            blocked   = level_sum > {1'b0, CODE_MAX};
+                            level_d   = blocked ? CODE_MAX : level_top;
+                        end else begin
+                            blocked = {2'b00, step_use} > origin;
+                            level_d = blocked ? '0 : origin - {2'b00, step_use};
+                        end
+                    end
+                    // After lock no move may exceed the re-lock step
+                    if (locked && level_d > level && level_d - level > 11'(STEP_RELOCK))
+                        level_d = level + 11'(STEP_RELOCK);
+                    if (locked && level > level_d && level - level_d > 11'(STEP_RELOCK))
+                        level_d = level - 11'(STEP_RELOCK);
+
+                    // Halve once per run of blocked moves, so the step is not
+                    // used up while VOUT still slews back from a rail.
+                    step_d       = blocked && !(pinned && !turn) ? step_use >> 1 : step_use;
+                    pinned_d     = blocked;
+                    last_up_d    = move_up;
+                    last_valid_d = 1'b1;
+                    code_d       = level_d;
+                end
+            end
+
+            // Fine tracking, one update every two cycles
+            TRACK: begin
+                primed_d = 1'b1;
+                trim_d   = upper ? to_sign_magnitude(trim_minus < 0, trim_minus) : to_sign_magnitude(trim_plus < 0, trim_plus);
+                if (!upper) high_first_d = decision;
+
+                // The kick follows every agreeing update, N itself moves at
+                // most once in four updates because the capture register
+                // and the output register delay the answer by over one update.
+                if (upper && primed) begin
+                    move_up   = !high_first && !decision;
+                    move_down = high_first && decision && down_allowed;
+                    if (quiet != MOVE_SPACING) quiet_d = quiet + 2'd1;
+                    if ((move_up || move_down) && quiet == MOVE_SPACING) begin
+                        quiet_d = '0;
+                        if (move_up && level != CODE_MAX) level_d = level + 11'd1;
+                        if (move_down && level != '0)     level_d = level - 11'd1;
+                    end
+                    code_d = level_d;
+                    if (move_up && level_d != CODE_MAX) code_d = level_d + 11'd1;
+                    if (move_down && level_d != '0)     code_d = level_d - 11'd1;
+
+                    if (move_up || move_down) begin
+                        count_d = '0;
+                        if (last_valid && last_up != move_up && turns != LOCK_TURNS)
+                            turns_d = turns + 3'd1;
+                        last_up_d    = move_up;
+                        last_valid_d = 1'b1;
+                    end else if (count != LOCK_HOLDS) begin
+                        count_d = count + 7'd1;
+                    end
+                    if (turns_d == LOCK_TURNS || count_d == LOCK_HOLDS) locked_d = 1'b1;
+                end
+
+                if (locked && |zone_event) begin
+                    state_d      = SEARCH;
+                    count_d      = '0;
+                    step_d       = STEP_RELOCK;
+                    level_d      = level;
+                    last_valid_d = 1'b0;
+                    pinned_d     = 1'b0;
+                    bracket_d    = level;
+                    bracketed_d  = 1'b1;
+                    code_d       = level;
+                    trim_d       = {cal_sign, cal_mag};
+                end
+            end
+
+            default: state_d = OFF;
+        endcase
+    end
+
+    // -------------------------------------------------------------------------
+    // Registered outputs
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            code   <= '0;
+            coarse <= '0;
+            fine   <= '0;
+            trim   <= '0;
+            cal    <= 1'b1;
+            zen    <= 1'b0;
+            locked <= 1'b0;
+        end else begin
+            code   <= code_d;
+            coarse <= coarse_of(code_d[10:6]);
+            fine   <= fine_of(code_d[10], code_d[6:0]);
+            trim   <= trim_d;
+            cal    <= cal_d;
+            zen    <= locked_d;
+            locked <= locked_d;
+        end
+
+endmodule

@@ -1,0 +1,123 @@
+// -----------------------------------------------------------------------------
+// railkeep_plant.sv       Behavioural LDO output stage for the bench
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module railkeep_plant (
+    input  logic        clk,
+    input  logic [15:0] coarse,
+    input  logic [63:0] fine,
+    input  logic [4:0]  trim,
+    input  logic        cal,
+    input  logic        zen,
+    output logic        cmp,
+    output logic        zh,
+    output logic        zl,
+    output logic        zl1
+);
+
+    // -------------------------------------------------------------------------
+    // Constants
+    // -------------------------------------------------------------------------
+
+    localparam real TIME_STEP  = 0.1;       // ns
+    localparam real VT         = 0.800;
+    localparam real VH         = 0.840;
+    localparam real VL         = 0.760;
+    localparam real VL1        = 0.720;
+    localparam real TRIM_STEP  = 3.0e-3;
+    localparam real KNEE       = 0.15;      // V, triode to saturation
+    localparam real LAMBDA     = 0.1;       // 1/V
+    localparam real ZONE_DELAY = 2.0;       // ns
+    localparam real CMP_DELAY  = 1.0;       // ns
+    localparam real CMP_REGEN  = 0.4;       // ns per e-fold of overdrive
+
+    // -------------------------------------------------------------------------
+    // Case settings, written by the bench
+    // -------------------------------------------------------------------------
+
+    real    vin            = 1.2;
+    real    unit_nominal   = 11.0e-6;       // A at VOUT = VT
+    real    capacitance    = 200.0e-12;
+    real    group1_nominal = 4.0e-3;
+    real    group2_nominal = 5.0e-3;
+    real    load           = 0.4e-3;
+    real    offset         = 0.0;
+    real    noise_sigma    = 0.3e-3;
+    integer seed           = 1;
+
+    real    vout = 0.0;
+
+    // -------------------------------------------------------------------------
+    // PMOS law, tanh knee with output conductance
+    // -------------------------------------------------------------------------
+
+    function automatic real device_law(real vds);
+        return $tanh(vds / KNEE) * (1.0 + LAMBDA * (vds > 0.0 ? vds : -vds));
+    endfunction
+
+    function automatic real scaled(real nominal);
+        return nominal * device_law(vin - vout) / device_law(vin - VT);
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Output node
+    // -------------------------------------------------------------------------
+
+    integer units;
+    real    current;
+    logic   zh_raw = 1'b0, zl_raw = 1'b0, zl1_raw = 1'b0;
+
+    initial begin
+        zh  = 1'b0;
+        zl  = 1'b0;
+        zl1 = 1'b0;
+        cmp = 1'b0;
+    end
+
+    always @* units = 64 * $countones(coarse) + $countones(fine);
+
+    task automatic reset_state();
+        vout = 0.0;
+    endtask
+
+    initial forever begin
+        #(TIME_STEP);
+        current = units * scaled(unit_nominal);
+        if (zen === 1'b1 && zl === 1'b1)  current = current + scaled(group1_nominal);
+        if (zen === 1'b1 && zl1 === 1'b1) current = current + scaled(group2_nominal);
+        if (vout > 0.0) current = current - load;
+        vout = vout + current * TIME_STEP * 1.0e-9 / capacitance;
+        if (vout < 0.0) vout = 0.0;
+        zh_raw  = vout > VH;
+        zl_raw  = vout < VL;
+        zl1_raw = vout < VL1;
+    end
+
+    // Transport delay keeps pulses shorter than the delay
+    always @(zh_raw)  zh  <= #(ZONE_DELAY) zh_raw;
+    always @(zl_raw)  zl  <= #(ZONE_DELAY) zl_raw;
+    always @(zl1_raw) zl1 <= #(ZONE_DELAY) zl1_raw;
+
+    // -------------------------------------------------------------------------
+    // StrongARM, decides on the falling edge
+    // -------------------------------------------------------------------------
+
+    real    overdrive, delay, noise;
+    integer trim_value;
+
+    // Resolution slows as the overdrive falls, up to 9 ns, always before the
+    // next rising edge 12.5 ns later.
+    always @(negedge clk) begin
+        trim_value = trim[4] ? -integer'(trim[3:0]) : integer'(trim[3:0]);
+        noise      = noise_sigma * $dist_normal(seed, 0, 1000) / 1000.0;
+        overdrive  = (cal === 1'b1 ? 0.0 : vout - VT) - (offset + TRIM_STEP * trim_value) + noise;
+        delay      = CMP_DELAY;
+        if (overdrive != 0.0) delay = CMP_DELAY + CMP_REGEN * $ln(1.0e-3 / (overdrive > 0.0 ? overdrive : -overdrive));
+        if (delay < CMP_DELAY)       delay = CMP_DELAY;
+        if (delay > CMP_DELAY + 8.0) delay = CMP_DELAY + 8.0;
+        cmp <= #(delay) overdrive > 0.0;
+    end
+
+endmodule

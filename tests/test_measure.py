@@ -1,0 +1,207 @@
+# ------------------------------------------------------------------------------
+# test_measure.py       Regulator figures on waveforms with known answers
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from railkeep import measure
+
+VDD = 1.2
+US = 1e-6
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+def regulated_run(vout, locked=True, flags=None, trim=(0, 0, 1, 0, 1), cal_vt=0.8005):
+    time = np.linspace(0, 8 * US, 16001)
+    columns = {"time": time, "vout": vout(time)}
+    columns["locked"] = np.where(time > 5 * US, VDD, 0.0) if locked else np.zeros_like(time)
+    columns["iload"] = np.full_like(time, 3e-3)
+    columns["cal"] = np.where((time > 0.1 * US) & (time < 2.8 * US), VDD, 0.0)
+    columns["vt"] = np.where(columns["cal"] > 0, cal_vt, 0.7998)
+    for name in ("zh", "zl", "zl1"):
+        columns[name] = np.zeros_like(time)
+    for name, pulses in (flags or {}).items():
+        for start in pulses:
+            columns[name][(time > start) & (time < start + 20e-9)] = VDD
+    for bit, level in zip((4, 3, 2, 1, 0), trim):
+        columns[f"trim{bit}"] = np.full_like(time, VDD * level)
+    return columns
+
+
+def settling_sine(offset, amplitude):
+    def vout(time):
+        start = np.clip(time / (3 * US), 0, 1)
+        return 0.8 * start + offset * start + amplitude * np.sin(2 * np.pi * time / 0.1e-6)
+    return vout
+
+
+# ------------------------------------------------------------------------------
+# regulate
+# ------------------------------------------------------------------------------
+
+def test_regulate_sine_figures(tmp_path):
+    path = write_table(tmp_path / "regulate.dat", regulated_run(settling_sine(0.004, 0.005)))
+    table = measure.load_table(path, measure.REQUIRED["regulate"])
+    figures = measure.regulate(table, VDD, 0.1 * US, 7 * US, 8 * US)
+    assert figures["locked"] == 1
+    assert figures["vout_error_mv"] == pytest.approx(4.0, abs=0.05)
+    assert figures["vout_mean_mv"] == pytest.approx(804.0, abs=0.05)
+    assert figures["ripple_mv"] == pytest.approx(10.0, abs=0.05)
+    assert figures["peak_error_mv"] == pytest.approx(9.0, abs=0.05)
+    assert figures["zone_events"] == 0
+    assert figures["vt_cal_mv"] == pytest.approx(800.5, abs=0.01)
+    assert figures["trim_code"] == 5
+
+
+def test_regulate_error_sign_low_side(tmp_path):
+    path = write_table(tmp_path / "regulate.dat", regulated_run(settling_sine(-0.006, 0.002)))
+    figures = measure.regulate(measure.load_table(path, []), VDD, 0.1 * US, 7 * US, 8 * US)
+    assert figures["vout_error_mv"] == pytest.approx(6.0, abs=0.05)
+    assert figures["vout_mean_mv"] == pytest.approx(794.0, abs=0.05)
+    assert figures["peak_error_mv"] == pytest.approx(8.0, abs=0.05)
+
+
+def test_regulate_settle_time(tmp_path):
+    # ramps to 0.8 V at 3 us, so it enters the 15 mV band at 3 us * 785/800
+    path = write_table(tmp_path / "regulate.dat", regulated_run(settling_sine(0.0, 0.0)))
+    figures = measure.regulate(measure.load_table(path, []), VDD, 0.1 * US, 7 * US, 8 * US)
+    assert figures["settle_us"] == pytest.approx(3 * 785 / 800 - 0.1, abs=0.002)
+
+
+def test_regulate_never_settles_prints_no_settle(tmp_path):
+    path = write_table(tmp_path / "regulate.dat", regulated_run(settling_sine(0.02, 0.0)))
+    figures = measure.regulate(measure.load_table(path, []), VDD, 0.1 * US, 7 * US, 8 * US)
+    assert "settle_us" not in figures
+    assert figures["vout_error_mv"] == pytest.approx(20.0, abs=0.05)
+
+
+def test_regulate_counts_zone_flags_in_window_only(tmp_path):
+    flags = {"zl": [7.2 * US, 7.6 * US], "zh": [7.4 * US], "zl1": [6.0 * US]}
+    path = write_table(tmp_path / "regulate.dat", regulated_run(settling_sine(0.0, 0.001), flags=flags))
+    figures = measure.regulate(measure.load_table(path, []), VDD, 0.1 * US, 7 * US, 8 * US)
+    assert figures["zone_events"] == 3
+
+
+def test_regulate_unlocked_fails_zone_events(tmp_path):
+    path = write_table(tmp_path / "regulate.dat", regulated_run(settling_sine(0.0, 0.001), locked=False))
+    figures = measure.regulate(measure.load_table(path, []), VDD, 0.1 * US, 7 * US, 8 * US)
+    assert figures["locked"] == 0
+    assert figures["zone_events"] == -1
+
+
+@pytest.mark.parametrize("bits, value", [((0, 0, 1, 0, 1), 5), ((1, 0, 1, 0, 1), -5),
+                                         ((0, 1, 0, 1, 0), 10), ((1, 1, 1, 1, 1), -15),
+                                         ((1, 0, 0, 0, 0), 0)])
+def test_signed_trim(bits, value):
+    assert measure.signed_trim(bits) == value
+
+
+# ------------------------------------------------------------------------------
+# load step
+# ------------------------------------------------------------------------------
+
+def step_run(dip, peak, dip_first=True, recover=True):
+    time = np.linspace(0, 12 * US, 24001)
+    vout = np.full_like(time, 0.801)
+    first, second = (8.05 * US, 8.5 * US) if dip_first else (8.5 * US, 8.05 * US)
+    vout[(time > first) & (time < first + 0.05 * US)] = 0.800 - dip
+    vout[(time > second) & (time < second + 0.05 * US)] = 0.800 + peak
+    if not recover:
+        vout[time > 10 * US] = 0.780
+    return {"time": time, "vout": vout, "locked": np.where(time > 5 * US, VDD, 0.0)}
+
+
+@pytest.mark.parametrize("dip_first", [True, False])
+def test_step_response_both_orders(tmp_path, dip_first):
+    path = write_table(tmp_path / "load_step.dat", step_run(0.090, 0.025, dip_first))
+    figures = measure.step_response(measure.load_table(path, []), VDD, 8 * US, 7 * US, 12 * US)
+    assert figures["regulated"] == 1
+    assert figures["undershoot_mv"] == pytest.approx(90.0, abs=0.01)
+    assert figures["peak_after_mv"] == pytest.approx(25.0, abs=0.01)
+    # both excursions leave the 15 mV band, so the later one ends the recovery
+    assert figures["recovery_us"] == pytest.approx(0.55, abs=0.002)
+
+
+def test_step_response_unrecovered(tmp_path):
+    path = write_table(tmp_path / "load_step.dat", step_run(0.060, 0.010, recover=False))
+    figures = measure.step_response(measure.load_table(path, []), VDD, 8 * US, 7 * US, 12 * US)
+    assert figures["regulated"] == 0
+    assert "recovery_us" not in figures
+
+
+def test_step_response_unlocked_is_not_regulated(tmp_path):
+    columns = step_run(0.060, 0.010)
+    columns["locked"] = np.zeros_like(columns["time"])
+    path = write_table(tmp_path / "load_step.dat", columns)
+    figures = measure.step_response(measure.load_table(path, []), VDD, 8 * US, 7 * US, 12 * US)
+    assert figures["regulated"] == 0
+
+
+# ------------------------------------------------------------------------------
+# quiescent
+# ------------------------------------------------------------------------------
+
+def test_quiescent_subtracts_load(tmp_path):
+    time = np.linspace(0, 6 * US, 601)
+    columns = {"time": time, "ivin": np.full_like(time, 160e-6), "ivref": np.full_like(time, 5e-6),
+               "iibias": np.full_like(time, 5e-6), "iload": np.full_like(time, 100e-6)}
+    path = write_table(tmp_path / "quiescent.dat", columns)
+    figures = measure.quiescent(measure.load_table(path, measure.REQUIRED["quiescent"]), 5 * US, 6 * US)
+    assert figures["analog_ua"] == pytest.approx(70.0, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# bad input
+# ------------------------------------------------------------------------------
+
+def test_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no waveform file"):
+        measure.load_table(tmp_path / "absent.dat", [])
+
+
+def test_missing_column(tmp_path):
+    path = write_table(tmp_path / "x.dat", {"time": np.arange(3.0), "vout": np.zeros(3)})
+    with pytest.raises(measure.MeasureError, match="no column locked"):
+        measure.load_table(path, ["vout", "locked"])
+
+
+def test_garbled_line(tmp_path):
+    path = tmp_path / "x.dat"
+    path.write_text("time vout\n0 0.8\n1e-9 nonsense\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.load_table(path, [])
+
+
+def test_short_line(tmp_path):
+    path = tmp_path / "x.dat"
+    path.write_text("time vout\n0 0.8\n1e-9\n")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.load_table(path, [])
+
+
+def test_window_outside_run(tmp_path):
+    path = write_table(tmp_path / "load_step.dat", step_run(0.05, 0.01))
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.step_response(measure.load_table(path, []), VDD, 8 * US, 7 * US, 13 * US)
+
+
+def test_command_fails_on_missing_data(tmp_path, capsys):
+    assert measure.main(["regulate", "--data", str(tmp_path / "none.dat"), "--vdd", "1.2"]) == 1
+    assert "no waveform file" in capsys.readouterr().err
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    path = write_table(tmp_path / "regulate.dat", regulated_run(settling_sine(0.004, 0.005)))
+    assert measure.main(["regulate", "--data", str(path), "--vdd", "1.2"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "locked = 1" in lines
+    assert any(line.startswith("vout_error_mv = 4") for line in lines)
