@@ -13,8 +13,7 @@ N          ?= 50
 
 LEAVES     := ref_ladder bias zone_comparator strongarm power_array c_out
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
-PAGES      := 0 1 2 3
-COSIM      := $(PAGES:%=build/cosim/railkeep_cosim_page%.so)
+COSIM      := build/cosim/railkeep_cosim.so
 RTL        := rtl/railkeep_ctrl.sv rtl/railkeep_cosim.sv
 
 export PDK := ihp-sg13g2
@@ -37,8 +36,8 @@ build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
 
 cosim: $(COSIM)
 
-build/cosim/railkeep_cosim_page%.so: $(RTL) scripts/cosim.sh
-	scripts/cosim.sh $* $@ $(RTL)
+$(COSIM): $(RTL) scripts/cosim.sh
+	scripts/cosim.sh $@ $(RTL)
 
 # ------------------------------------------------------------------------------
 # Simulation

@@ -33,19 +33,19 @@ renable   en_src    EN 50
 * ------------------------------------------------------------------------------
 
 xdut VIN 0 VOUT VREF IBIAS CLK EN LOCKED
-+ CODE[10] CODE[9] CODE[8] CODE[7] CODE[6] CODE[5] CODE[4] CODE[3]
-+ CODE[2] CODE[1] CODE[0] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
++ CODE_10 CODE_9 CODE_8 CODE_7 CODE_6 CODE_5 CODE_4 CODE_3
++ CODE_2 CODE_1 CODE_0 TRIM_4 TRIM_3 TRIM_2 TRIM_1 TRIM_0
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
 + 0
 + elm_railkeep
 
 cread_locked LOCKED 0 10f
-cread_trim4  TRIM[4] 0 10f
-cread_trim3  TRIM[3] 0 10f
-cread_trim2  TRIM[2] 0 10f
-cread_trim1  TRIM[1] 0 10f
-cread_trim0  TRIM[0] 0 10f
+cread_trim4  TRIM_4 0 10f
+cread_trim3  TRIM_3 0 10f
+cread_trim2  TRIM_2 0 10f
+cread_trim1  TRIM_1 0 10f
+cread_trim0  TRIM_0 0 10f
 
 * ------------------------------------------------------------------------------
 * Load sink

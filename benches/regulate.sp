@@ -10,7 +10,7 @@ iload_ref load_sup LOADREF {iload/10}
 
 .options method=gear reltol=1e-4
 .save v(VOUT) v(LOCKED) v(xdut.CAL) v(xdut.VT) v(xdut.ZH) v(xdut.ZL) v(xdut.ZL1)
-+ v(TRIM[4]) v(TRIM[3]) v(TRIM[2]) v(TRIM[1]) v(TRIM[0]) i(vload)
++ v(TRIM_4) v(TRIM_3) v(TRIM_2) v(TRIM_1) v(TRIM_0) i(vload)
 
 .control
 tran 0.2n 8u
@@ -21,11 +21,11 @@ let vt = v(xdut.VT)
 let zh = v(xdut.ZH)
 let zl = v(xdut.ZL)
 let zl1 = v(xdut.ZL1)
-let trim4 = v(TRIM[4])
-let trim3 = v(TRIM[3])
-let trim2 = v(TRIM[2])
-let trim1 = v(TRIM[1])
-let trim0 = v(TRIM[0])
+let trim4 = v(TRIM_4)
+let trim3 = v(TRIM_3)
+let trim2 = v(TRIM_2)
+let trim1 = v(TRIM_1)
+let trim0 = v(TRIM_0)
 let iload = i(vload)
 set wr_singlescale
 set wr_vecnames

@@ -2,11 +2,10 @@
 // railkeep_cosim.sv       Controller wrapper for ngspice d_cosim
 // -----------------------------------------------------------------------------
 
-// ngspice's Verilator shim reads each port with a 32-bit shift and lists the
-// ports in its own order, so the wrapper has one input vector and one output
-// vector of at most 32 bits. The 115 controller outputs are split into four
-// pages of 32 bits, and one library is built per page with -GPAGE=n. The four
-// instances share the bridged inputs and run in lockstep.
+// ngspice's Verilator shim keeps one model a process and reads each port
+// with a 32-bit shift, so a single wrapper has one input vector and four
+// 32-bit output pages. The shim lists the pages in the order of the generated
+// header's outputs.h, which the top cell's node list follows.
 //
 // Input din (node list in the a instance is MSB first, din[22] to din[0])
 //   din[0]      clk
@@ -19,7 +18,7 @@
 //   din[17:7]   preset_code[10:0]
 //   din[22:18]  preset_trim[4:0]
 //
-// Output dout = word[32*PAGE+31 : 32*PAGE], MSB first in the node list
+// Output pages dout0 to dout3 = word[31:0] to word[127:96], MSB first
 //   word[10:0]     code[10:0]
 //   word[15:11]    trim[4:0]
 //   word[16]       cal
@@ -32,11 +31,12 @@
 //   word[111:96]   fine[63:48]
 //   word[127:112]  0
 
-module railkeep_cosim #(
-    parameter int PAGE = 0
-) (
+module railkeep_cosim (
     input  logic [22:0] din,
-    output logic [31:0] dout
+    output logic [31:0] dout0,
+    output logic [31:0] dout1,
+    output logic [31:0] dout2,
+    output logic [31:0] dout3
 );
 
     logic [15:0]  coarse;
@@ -66,6 +66,9 @@ module railkeep_cosim #(
     );
 
     assign word = {16'd0, fine, coarse, 13'd0, locked, zen, cal, trim, code};
-    assign dout = word[32*PAGE +: 32];
+    assign dout0 = word[31:0];
+    assign dout1 = word[63:32];
+    assign dout2 = word[95:64];
+    assign dout3 = word[127:96];
 
 endmodule
