@@ -11,7 +11,7 @@ TEMP       ?=
 BLOCK      ?= cmp
 N          ?= 50
 
-LEAVES     := ref_ladder bias zone_comparator strongarm power_array c_out
+LEAVES     := ref_ladder bias power_array c_out
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 COSIM      := build/cosim/railkeep_cosim.so
 RTL        := rtl/railkeep_ctrl.sv rtl/railkeep_cosim.sv

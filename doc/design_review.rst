@@ -1,0 +1,135 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst     Review findings and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+=============================
+elm-railkeep: design review
+=============================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed against the requirements before any design work, by
+hand calculation and difference-equation runs of the controller rules. Each
+finding below has a failing case, a severity, the fix that the plan carries,
+and the test or run that covers it. Where that test is not yet in the
+project, the entry names the later work, which is also on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Light load at high VIN (typical or fast, 0.1 mA). A search over the
+       coarse bank alone clamps at zero with no change of sign and restarts
+       forever, so LOCKED never rises
+     - high
+     - One code N from 0 to 1088, median start, the step halves at each
+       change of sign, and a move blocked at a clamp counts as one. A cycle
+       limit ends in TRACK, never in a restart
+     - Logic bench cases at 0.1 and 0.4 mA with units of 3 to 25 uA (bench not
+       yet in the project); regulate at 1.32 V and 0.1 mA at every corner
+       (waits for the StrongARM and the droop path)
+   * - R2
+     - Hand-off and re-lock at 3 mA. A re-lock step of four coarse units
+       drives VOUT past VH and the loop oscillates
+     - high
+     - The search runs down to single units. Re-lock starts at the present
+       code with a step of 32. No move after LOCKED exceeds 32 units
+     - Logic bench zone-flag cases; load_step at every corner (peak_after_mv
+       below VH), waiting for the same blocks
+   * - R3
+     - Fine tracking at 1.32 V and light load. The array acts as a current
+       source, so a sign-only loop with 25 ns latency swings 110 to 175 mV
+     - high
+     - Decision on the falling clock edge, a one-unit proportional kick, and
+       a hold band from two decisions at TRIM + 1 and TRIM - 1
+     - Logic bench plant at 1.32 V, 0.1 and 0.4 mA; regulate ripple and
+       zone_events at every corner
+   * - R4
+     - Calibration with VOUT undriven. An ideal sink pulls VOUT below ground,
+       and CAL gates that joined VT to VOUT collapse the reference
+     - high
+     - PMOS-only series switch from the INP pin, off during CAL, and a PMOS
+       shunt from the internal input to INN. Bench loads are kit NMOS
+       mirrors (benches/fixture.spice)
+     - regulate prints vt_cal_mv and trim_code; the same seed in offset_mc
+       and a top-level run must give the same code (waits for the StrongARM)
+   * - R5
+     - Zone comparator headroom at 0.9 V, slow, -40 C. A diode load leaves
+       the input pair in triode
+     - medium
+     - Current-source first-stage loads within 0.15 V of VIN and a threshold
+       that keeps 80 mV above saturation at both crossings
+     - Operating point and 10 mV/ns delay bench of the zone comparator
+       (waits for the block)
+   * - R6
+     - Gate-level quiescent run of the whole sequence would take over 100 CPU
+       minutes
+     - high
+     - Warm start into TRACK with VOUT at 0.8 V for a 2 us run
+     - quiescent with the gate-level netlist (later work: warm start, flow)
+   * - R7
+     - Settling against ripple and error at fast, 1.32 V, 3 mA. Peaks reach
+       18 to 21 mV while the error and ripple rows pass
+     - high
+     - Budget of mean error plus half the ripple of 12 mV or less
+     - regulate prints peak_error_mv beside settle_us (railkeep/measure.py,
+       tested in tests/test_measure.py)
+   * - R8
+     - Controller current at typical. The thermometer registers alone take
+       about 40 uA against a 35 uA budget
+     - medium
+     - Clock the registers only in the group at the code's edge
+     - quiescent prints logic_ua (later work: gate-level run)
+
+2. Cases from the second review
+===============================
+
+Four further cases were raised against the plan by reading it. Each held for
+the plan as written and is entered here with the rule taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Rule taken
+     - Status
+   * - S1
+     - At slow, 0.9 V, 3 mA one unit moves VOUT by about 0.1 mV an update, so
+       the hold band stops every change of direction and LOCKED and ZEN never
+       rise
+     - LOCKED and ZEN also rise after a fixed count of consecutive holding
+       TRACK updates. regulate prints zone_events as -1 while LOCKED is low,
+       which fails the zone_quiet row
+     - zone_events rule built (railkeep/measure.py); the controller rule is
+       with the controller, whose bench is not yet in the project
+   * - S2
+     - After a 3 to 0.1 mA release at fast, 1.32 V, a comp group much
+       stronger than needed and TRACK stepping down can sustain a limit cycle
+       between VL and VH, with ZL pulses shorter than a clock
+     - Short ZL pulses are latched, and downward moves are blocked for a
+       number of updates after a zone-low event. The load_release bench
+       (3 to 0.1 mA at 8 us) carries the project rows release_peak and
+       release_regulated
+     - bench and rows built; both rows pending until the droop path exists
+   * - S3
+     - The comparator decision steered the code logic directly, with 4.5 ns
+       left at slow, and a late decision could be seen differently by
+       different registers
+     - CMP passes one capture register before any other logic, and the
+       tracking loop is sized with that latency
+     - with the controller; the flow's input constraint comes with the flow
+   * - S4
+     - A warm start from a code stored at another load settles in about
+       48 us, because TRACK moves one unit an update and zone flags are
+       ignored before LOCKED
+     - After PRESET, SEARCH starts from the loaded code with the 32-unit
+       step, then TRACK. The logic bench gets warm starts from 0 V with a
+       changed load
+     - not built yet (warm_start on signoff/pending)
