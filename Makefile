@@ -11,7 +11,7 @@ TEMP       ?=
 BLOCK      ?= cmp
 N          ?= 50
 
-LEAVES     := ref_ladder bias power_array c_out
+LEAVES     := ref_ladder bias zone_comparator strongarm power_array c_out
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 COSIM      := build/cosim/railkeep_cosim.so
 RTL        := rtl/railkeep_ctrl.sv rtl/railkeep_cosim.sv
@@ -48,7 +48,7 @@ sim: all
 
 mc: all
 ifeq ($(BLOCK),cmp)
-	signoff sim $(CONFIG) offset_mc --corner slow --samples $(N)
+	signoff sim $(CONFIG) offset_mc --corner slow --at temp=-40,125 --samples $(N)
 else
 	@echo "make mc: no Monte Carlo bench for BLOCK=$(BLOCK) (cmp is the one)" >&2; exit 1
 endif

@@ -1,63 +1,80 @@
-StrongARM trim span
+trim_span: StrongARM threshold at trim codes 0, +15 and -15
 * ------------------------------------------------------------------------------
 * trim_span.sp          StrongARM trim span and step
 * ------------------------------------------------------------------------------
 
 .param vcm     = 0.8
 .param period  = 25n
-.param tsettle = 100n
-.param vlo     = -0.1
-.param vhi     = 0.1
-.param tramp   = 2u
-.param tstop   = 2.1u
+.param tsettle = 50n
+.param vstart  = -0.1
+.param vstop   = 0.1
+.param tramp   = 1u
 .param sign    = 0
 .param mag3    = 0
 .param mag2    = 0
 .param mag1    = 0
 .param mag0    = 0
 
-* supply and clock
-VVIN  vin  0 {vdd}
-VVSS  vss  0 0
-VCLK  clk  0 PULSE(0 {vdd} {period/2-0.1n} 0.2n 0.2n {period/2-0.2n} {period})
-VCAL  cal  0 0
+* ------------------------------------------------------------------------------
+* Supply, clock and controls
+* ------------------------------------------------------------------------------
 
-* trim code
-VT4   t4   0 {vdd*sign}
-VT3   t3   0 {vdd*mag3}
-VT2   t2   0 {vdd*mag2}
-VT1   t1   0 {vdd*mag1}
-VT0   t0   0 {vdd*mag0}
+vsupply   supply  0      {vdd}
+rsupply   supply  vin    1
+csupply   vin     0      100p
 
-* inputs: VOUT through the array, VT through the ladder with its 5 pF
-VINP  inp_src 0 PWL(0 {vcm+vlo} {tsettle} {vcm+vlo} {tsettle+tramp} {vcm+vhi})
-RINP  inp_src inp 1k
-CINP  inp  0 1p
-VREFT inn_src 0 {vcm}
-RINN  inn_src inn 40k
-CINN  inn  0 5p
+* rising edges at 12.6 ns + k period, the decision instants
+vclock    clk_src 0      pulse(0 {vdd} 12.5n 0.2n 0.2n {period/2-0.2n} {period})
+rclock    clk_src clk    50
+vcal      cal     0      0
 
-XDUT  vin vss inp inn cal clk t4 t3 t2 t1 t0 out strongarm
+vtrim4    t4      0      {vdd*sign}
+vtrim3    t3      0      {vdd*mag3}
+vtrim2    t2      0      {vdd*mag2}
+vtrim1    t1      0      {vdd*mag1}
+vtrim0    t0      0      {vdd*mag0}
 
-* logic load on OUT
-XLP   outb out vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XLN   outb out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+* ------------------------------------------------------------------------------
+* Inputs as in the regulator
+* ------------------------------------------------------------------------------
+
+* INP is VOUT on its output capacitor, INN the VT tap with its decoupling
+vramp     ramp    0      pwl(0 {vcm+vstart} {tsettle} {vcm+vstart} {tsettle+tramp} {vcm+vstop})
+rramp     ramp    inp    10
+cout      inp     0      200p
+vtap      tap     0      {vcm}
+rtap      tap     inn    40k
+ctap      inn     0      5p
+
+xdut      vin 0 inp inn cal clk t4 t3 t2 t1 t0 out strongarm
+
+* ------------------------------------------------------------------------------
+* Wire loads and the controller input on OUT
+* ------------------------------------------------------------------------------
+
+xwire_vt  inn     0      cparasitic c=30f
+xwire_clk clk     0      cparasitic c=15f
+xwire_cmp out     0      cparasitic c=10f
+xwire_cal cal     0      cparasitic c=10f
 
 .options method=gear reltol=1e-4
-.save v(inp) v(inn) v(out) v(clk)
+.save v(inp) v(inn) v(out)
 
 .control
 set num_threads=1
 
 * ------------------------------------------------------------------------------
-* Trip search: coarse ramp, then a fine ramp around it
+* Trip search: a coarse ramp of 5 mV a cycle, then 0.25 mV a cycle around it
 * ------------------------------------------------------------------------------
+
 setplot const
 let codes = vector(3)
 let codes[1] = 15
 let codes[2] = -15
 let trips = vector(3)
 let found = 1
+let kickback = 0
+let kickback_peak = 0
 
 let index = 0
 while index lt 3
@@ -73,46 +90,65 @@ while index lt 3
   alterparam mag1 = $&bit1
   alterparam mag0 = $&bit0
 
-  * coarse: 6 mV a cycle over +-90 mV; fine: 0.25 mV a cycle
-  let low = -0.09
-  let high = 0.09
-  let cycles = 30
+  let low = -0.1
+  let high = 0.1
+  let cycles = 40
   let pass = 0
   while pass lt 2
     let ramp = cycles*25n
-    let stop = 100n + ramp + 25n
-    alterparam vlo = $&low
-    alterparam vhi = $&high
+    let stop = 50n + ramp + 25n
+    alterparam vstart = $&low
+    alterparam vstop = $&high
     alterparam tramp = $&ramp
-    alterparam tstop = $&stop
     reset
-    tran 0.5n $&stop
+    tran 0.25n $&stop
 
-    * the decision was made on the CLK edge before OUT rose; inputs are read
-    * 0.5 ns ahead of it, clear of the kickback
-    let half = 0.5*vecmax(v(clk))
+    * OUT rises within the cycle of the deciding edge, and the inputs are read
+    * 0.3 ns ahead of that edge and of the one before. VT error at those
+    * instants is kickback_mv, the largest excursion kickback_peak_mv.
+    let half = 0.5*vecmax(v(out))
     let trise = -1
-    meas tran trise when v(out)=$&half rise=1 td=100n
-    let edge = 12n + 25n*floor((trise - 12.5n)/25n)
-    let before = edge - 25n
-    meas tran vnow find v(inp) at=$&edge
-    meas tran vbefore find v(inp) at=$&before
-    meas tran vref find v(inn) at=$&edge
-    let trip = 0.5*(vnow + vbefore) - vref
-    let below = vbefore - vref - 0.001
-    let above = vnow - vref + 0.001
-    set result = "$&trip"
-    set lowstr = "$&below"
-    set highstr = "$&above"
-    set risen = "$&trise"
+    meas tran trise when v(out)=$&half rise=1 td=50n
+    let edge = 12.6n + 25n*floor((trise - 12.6n)/25n)
+    let tnow = edge - 0.3n
+    let tbefore = edge - 25.3n
+    meas tran pnow find v(inp) at=$&tnow
+    meas tran nnow find v(inn) at=$&tnow
+    meas tran pbefore find v(inp) at=$&tbefore
+    meas tran nbefore find v(inn) at=$&tbefore
+    meas tran innmax max v(inn) from=50n
+    meas tran innmin min v(inn) from=50n
+    let above = pnow - nnow
+    let below = pbefore - nbefore
+    let trip = 0.5*(above + below)
+    let swing = vector(3)
+    let swing[0] = innmax - 0.8
+    let swing[1] = 0.8 - innmin
+    let swing[2] = 0
+    let kick_peak = vecmax(swing)
+    let swing[0] = abs(nnow - 0.8)
+    let swing[1] = abs(nbefore - 0.8)
+    let kick = vecmax(swing)
+    set trip_text = "$&trip"
+    set below_text = "$&below"
+    set above_text = "$&above"
+    set rise_text = "$&trise"
+    set kick_text = "$&kick"
+    set peak_text = "$&kick_peak"
     setplot const
-    if $risen lt 0
+    if $rise_text lt 0
       let found = 0
     end
-    let trips[index] = $result
-    let low = $lowstr
-    let high = $highstr
-    let cycles = 32
+    let trips[index] = $trip_text
+    if $kick_text gt kickback
+      let kickback = $kick_text
+    end
+    if $peak_text gt kickback_peak
+      let kickback_peak = $peak_text
+    end
+    let low = $below_text - 0.001
+    let high = $above_text + 0.001
+    let cycles = 28
     let pass = pass + 1
   end
   let index = index + 1
@@ -121,20 +157,25 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
+
 let span_pos = 1000*(trips[1] - trips[0])
 let span_neg = 1000*(trips[0] - trips[2])
-let span = abs(span_pos)
-if abs(span_neg) lt span
-  let span = abs(span_neg)
+let span = span_pos
+if span_neg lt span
+  let span = span_neg
 end
 let step = 1000*(trips[1] - trips[2])/30
 let trip0 = 1000*trips[0]
+let kick_mv = 1000*kickback
+let kick_peak_mv = 1000*kickback_peak
 if found > 0
   echo "span_mv = $&span"
   echo "span_pos_mv = $&span_pos"
   echo "span_neg_mv = $&span_neg"
   echo "step_mv = $&step"
   echo "trip0_mv = $&trip0"
+  echo "kickback_mv = $&kick_mv"
+  echo "kickback_peak_mv = $&kick_peak_mv"
 else
   echo "trim_span: a ramp ended without a decision"
 end

@@ -46,3 +46,31 @@ table gives its cause and the fix that was made.
        alone it writes a bare ".so"
      - scripts/cosim.sh takes that file and copies it to
        build/cosim/railkeep_cosim.so
+   * - Zone comparator tail out of saturation at slow, -40 C, with INN at
+       0.72 V
+     - A tail mirrored straight from NBIAS at L 8 um needs 0.33 V of VDS at
+       that corner
+     - NBIAS feeds an L 8 um device and a PMOS mirror into a local L 1 um
+       diode, which the tail copies with about 0.1 V of saturation voltage
+   * - Zone comparator delay of 5 ns
+     - With the load drains 50 to 100 mV below VIN the PMOS loads were in
+       triode and took the signal current like resistors
+     - A PMOS cascode whose gate sits one rppd drop (0.13 V) below VIN holds
+       the load drains, and the loads are wide and short
+   * - Zone comparator delay still 3.7 to 3.9 ns
+     - Set by charging the mirror output and the folding nodes, not by gm
+     - Minimum-size mirror (0.3 um by 0.3 um), small cascodes and a weak
+       PMOS second stage give 2.4 ns at slow for the comparator alone
+   * - A mirror gave four times its intended current
+     - A 1 um diode against 2 um tail fingers, where narrow-width effects
+       differ
+     - Every mirror is built from fingers of equal width
+   * - Comp driver took 0.8 ns at slow
+     - The NAND and the comparator's output inverter were the slow stages,
+       not the last inverter
+     - A 3 um NAND NMOS and a 1.2 um by 0.6 um output buffer give 0.50 ns
+   * - ZL1 never fired in the droop bench at fast
+     - Group 1's 12 mA through the bench's 1 Ohm ramp source held VOUT at
+       0.712 V, inside ZL1's hysteresis
+     - The droop bench drives VOUT through 0.1 Ohm and ramps to 0.66 V
+       before returning to 0.70 V

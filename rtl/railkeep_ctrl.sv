@@ -28,7 +28,9 @@ module railkeep_ctrl (
     localparam logic [10:0] CODE_MAX      = 11'd1088;
     localparam logic [10:0] CODE_START    = 11'd544;
     localparam logic [8:0]  STEP_START    = 9'd256;
-    localparam logic [8:0]  STEP_RELOCK   = 9'd32;
+    localparam logic [8:0]  STEP_WARM     = 9'd32;
+    localparam logic [8:0]  STEP_RELOCK   = 9'd4;
+    localparam logic [10:0] MOVE_LIMIT    = 11'd32;
     localparam logic [6:0]  BIAS_CYCLES   = 7'd16;
     localparam logic [6:0]  SETTLE_CYCLES = 7'd2;
     localparam logic [6:0]  SLOT_CYCLES   = 7'd18;
@@ -37,13 +39,13 @@ module railkeep_ctrl (
     localparam logic [2:0]  LOCK_TURNS    = 3'd4;
     localparam logic [6:0]  LOCK_HOLDS    = 7'd16;
     localparam logic [3:0]  DOWN_BLOCK    = 4'd8;
+    localparam logic [3:0]  SEARCH_BLOCK  = 4'd3;
+    localparam logic [4:0]  STRIDE_MAX    = 5'd16;
+    localparam logic [10:0] TURN_JUMP     = 11'd16;
+    localparam logic [6:0]  PIVOT_HOLDS   = 7'd4;
     localparam logic [1:0]  MOVE_SPACING  = 2'd3;
 
     typedef enum logic [1:0] {OFF, CAL, SEARCH, TRACK} state_t;
-
-    // Warm start is not built in this cut
-    logic unused_preset;
-    assign unused_preset = ^{preset, preset_code, preset_trim};
 
     // -------------------------------------------------------------------------
     // Reset synchroniser
@@ -76,12 +78,14 @@ module railkeep_ctrl (
 
     logic [2:0] zone_in, zone_held, zone_meta, zone_sync, zone_last;
     logic [2:0] zone_event, zone_clear;
-    logic       zone_low;
+    logic       zone_low, still_low, still_high;
 
     assign zone_in    = {zl1, zl, zh};
     assign zone_event = zone_sync & zone_last;
     assign zone_clear = zone_event | {3{~locked}};
     assign zone_low   = zone_event[1] | zone_event[2];
+    assign still_low  = zone_sync[1] | zone_sync[2];
+    assign still_high = zone_sync[0];
 
     // A flag shorter than a clock sets its flop asynchronously and stays set
     // until the synchronised copy has been seen for two cycles.
@@ -150,6 +154,12 @@ module railkeep_ctrl (
     logic        bracketed,  bracketed_d;
     logic [10:0] level_last, level_older;
     logic [1:0]  quiet,      quiet_d;
+    logic        warm,       warm_d;
+    logic [10:0] pivot,      pivot_d;
+    logic [4:0]  stride,     stride_d;
+    logic [1:0]  streak,     streak_d;
+    logic        growing,    growing_d;
+    logic        kicked,     kicked_d;
 
     logic [10:0] code_d;
     logic [4:0]  trim_d;
@@ -174,6 +184,12 @@ module railkeep_ctrl (
             block      <= '0;
             pinned     <= 1'b0;
             quiet      <= '0;
+            warm       <= 1'b0;
+            pivot      <= '0;
+            stride     <= 5'd1;
+            streak     <= '0;
+            growing    <= 1'b0;
+            kicked     <= 1'b0;
             bracket    <= '0;
             bracketed  <= 1'b0;
             level_last <= '0;
@@ -196,6 +212,12 @@ module railkeep_ctrl (
             block      <= block_d;
             pinned     <= pinned_d;
             quiet      <= quiet_d;
+            warm       <= warm_d;
+            pivot      <= pivot_d;
+            stride     <= stride_d;
+            streak     <= streak_d;
+            growing    <= growing_d;
+            kicked     <= kicked_d;
             bracket    <= bracket_d;
             bracketed  <= bracketed_d;
             level_last <= level;
@@ -214,6 +236,8 @@ module railkeep_ctrl (
     logic [10:0]       level_top, origin;
     logic [11:0]       midpoint;
     logic [3:0]        trial_bit;
+    logic [10:0]       centre;
+    logic [11:0]       reach;
 
     always_comb begin
         trim_value = cal_sign ? -$signed({2'b00, cal_mag}) : $signed({2'b00, cal_mag});
@@ -238,6 +262,12 @@ module railkeep_ctrl (
         bracket_d    = bracket;
         bracketed_d  = bracketed;
         quiet_d      = quiet;
+        warm_d       = warm;
+        pivot_d      = pivot;
+        stride_d     = stride;
+        streak_d     = streak;
+        growing_d    = growing;
+        kicked_d     = kicked;
         code_d       = code;
         trim_d       = trim;
         cal_d        = cal;
@@ -255,28 +285,46 @@ module railkeep_ctrl (
         level_top   = 11'(level_sum);
         midpoint    = ({1'b0, bracket} + {1'b0, level_older}) >> 1;
         origin      = level;
+        centre      = level;
+        reach       = {1'b0, level};
 
-        // Downward block, counted in 20 MHz updates
+        // Downward block, in 20 MHz updates in TRACK and clock cycles in SEARCH
         block_d = block;
-        if (locked && zone_low) block_d = DOWN_BLOCK;
-        else if (block != 4'd0 && upper) block_d = block - 4'd1;
+        if (locked && zone_low) block_d = state == SEARCH ? SEARCH_BLOCK : DOWN_BLOCK;
+        else if (block != 4'd0 && (upper || state == SEARCH)) block_d = block - 4'd1;
         down_allowed = block == 4'd0;
 
         case (state)
 
-            // Bias start-up
+            // Bias start-up, then trim or warm start
             OFF: begin
                 code_d  = '0;
                 trim_d  = '0;
                 cal_d   = 1'b1;
                 count_d = count + 7'd1;
+                if (count == '0) warm_d = preset;
                 if (count == BIAS_CYCLES - 7'd1) begin
-                    state_d    = CAL;
                     count_d    = '0;
                     slot_d     = '0;
                     votes_d    = '0;
                     cal_sign_d = 1'b0;
                     cal_mag_d  = '0;
+                    state_d    = CAL;
+
+                    // A stored code above full scale is taken as full scale
+                    if (warm) begin
+                        state_d      = SEARCH;
+                        {cal_sign_d, cal_mag_d} = preset_trim;
+                        level_d      = preset_code > CODE_MAX ? CODE_MAX : preset_code;
+                        step_d       = STEP_WARM;
+                        last_valid_d = 1'b0;
+                        pinned_d     = 1'b0;
+                        bracket_d    = level_d;
+                        bracketed_d  = 1'b1;
+                        code_d       = level_d;
+                        trim_d       = preset_trim;
+                        cal_d        = 1'b0;
+                    end
                 end
             end
 
@@ -303,7 +351,9 @@ module railkeep_ctrl (
                 end
             end
 
-            // Halving search, first cycle skipped for the stale decision
+            // Halving search, first cycle skipped for the stale decision.
+            // While a low-side flag is recent the comp groups lift VOUT past
+            // VT, so down moves are skipped there and do not count as turns.
             SEARCH: begin
                 count_d = count + 7'd1;
                 if (step == '0 || count == SEARCH_CYCLES) begin
@@ -313,23 +363,24 @@ module railkeep_ctrl (
                     last_valid_d = 1'b0;
                     primed_d     = 1'b0;
                     quiet_d      = MOVE_SPACING;
+                    pivot_d      = level;
+                    stride_d     = 5'd1;
+                    streak_d     = '0;
                     upper_d      = 1'b1;
                     code_d       = level;
                     trim_d       = to_sign_magnitude(trim_plus < 0, trim_plus);
-                end else if (count != '0) begin
+                end else if (count != '0 && (down_allowed || !decision)) begin
                     move_up  = ~decision;
                     turn     = last_valid && (move_up != last_up);
-                    step_use = turn ? step >> 1 : step;
+                    // At start-up the middle of a bracket is close to the
+                    // balance code, so the step is quartered there.
+                    step_use = turn ? (bracketed && !locked ? step >> 2 : step >> 1) : step;
 
                     // A turn is seen two cycles late and the output node
                     // integrates, so N goes back to the middle of the last two
                     // turning points, which is where the charge balances. For
                     // a static load this is the usual half step back.
-                    if (turn) begin
-                        origin      = level_older;
-                        bracket_d   = level_older;
-                        bracketed_d = 1'b1;
-                    end
+                    if (turn) origin = level_older;
 
                     if (turn && bracketed) begin
                         level_d = 11'(midpoint);
@@ -344,15 +395,29 @@ module railkeep_ctrl (
                             level_d = blocked ? '0 : origin - {2'b00, step_use};
                         end
                     end
-                    // After lock no move may exceed the re-lock step
-                    if (locked && level_d > level && level_d - level > 11'(STEP_RELOCK))
-                        level_d = level + 11'(STEP_RELOCK);
-                    if (locked && level > level_d && level - level_d > 11'(STEP_RELOCK))
-                        level_d = level - 11'(STEP_RELOCK);
+                    // After lock no move may exceed the move limit
+                    if (locked && level_d > level && level_d - level > MOVE_LIMIT)
+                        level_d = level + MOVE_LIMIT;
+                    if (locked && level > level_d && level - level_d > MOVE_LIMIT)
+                        level_d = level - MOVE_LIMIT;
+                    if (turn) begin
+                        bracket_d   = level_d;
+                        bracketed_d = 1'b1;
+                    end
+                    if (blocked) bracketed_d = 1'b0;
 
                     // Halve once per run of blocked moves, so the step is not
                     // used up while VOUT still slews back from a rail.
                     step_d       = blocked && !(pinned && !turn) ? step_use >> 1 : step_use;
+
+                    // A re-lock starts small, and doubles its step up to the
+                    // move limit while the zone flag on the side it moves
+                    // away from is still set, until the first turn. The
+                    // latched pulse that started the re-lock takes four cycles
+                    // to leave the synchroniser, so growth waits for them.
+                    if (turn || blocked) growing_d = 1'b0;
+                    else if (growing && count > 7'd4 && step_use < 9'(MOVE_LIMIT) && (move_up ? still_low : still_high))
+                        step_d = step_use << 1;
                     pinned_d     = blocked;
                     last_up_d    = move_up;
                     last_valid_d = 1'b1;
@@ -366,26 +431,55 @@ module railkeep_ctrl (
                 trim_d   = upper ? to_sign_magnitude(trim_minus < 0, trim_minus) : to_sign_magnitude(trim_plus < 0, trim_plus);
                 if (!upper) high_first_d = decision;
 
-                // The kick follows every agreeing update, N itself moves at
-                // most once in four updates because the capture register
-                // and the output register delay the answer by over one update.
+                // N moves at most once in four updates, because the capture
+                // and output registers delay the answer by over one update,
+                // and its stride doubles every four moves one way. At a change
+                // of direction N goes to the middle of its excursion, where
+                // the charge balances, and rounds towards its last value.
                 if (upper && primed) begin
                     move_up   = !high_first && !decision;
                     move_down = high_first && decision && down_allowed;
+                    turn      = (move_up || move_down) && last_valid && last_up != move_up;
+                    centre    = 11'(({1'b0, pivot} + {1'b0, level} + {11'd0, level > pivot}) >> 1);
                     if (quiet != MOVE_SPACING) quiet_d = quiet + 2'd1;
-                    if ((move_up || move_down) && quiet == MOVE_SPACING) begin
+
+                    if (turn) begin
+                        level_d = centre;
+                        if (centre > level && centre - level > TURN_JUMP) level_d = level + TURN_JUMP;
+                        if (level > centre && level - centre > TURN_JUMP) level_d = level - TURN_JUMP;
+                        pivot_d  = level_d;
+                        stride_d = 5'd1;
+                        streak_d = '0;
+                        quiet_d  = '0;
+                    end else if ((move_up || move_down) && quiet == MOVE_SPACING) begin
                         quiet_d = '0;
-                        if (move_up && level != CODE_MAX) level_d = level + 11'd1;
-                        if (move_down && level != '0)     level_d = level - 11'd1;
+                        reach   = {1'b0, level} + {7'd0, stride};
+                        if (move_up)   level_d = reach > {1'b0, CODE_MAX} ? CODE_MAX : 11'(reach);
+                        if (move_down) level_d = level > 11'(stride) ? level - 11'(stride) : '0;
+                        streak_d = streak + 2'd1;
+                        if (streak == 2'd3 && stride != STRIDE_MAX) stride_d = stride << 1;
+                    end else if (!move_up && !move_down) begin
+                        if (count >= PIVOT_HOLDS - 7'd1) pivot_d = level;
+                        stride_d = 5'd1;
+                        streak_d = '0;
                     end
-                    code_d = level_d;
-                    if (move_up && level_d != CODE_MAX) code_d = level_d + 11'd1;
-                    if (move_down && level_d != '0)     code_d = level_d - 11'd1;
+
+                    // A kick shows in the decisions only after the next
+                    // update, so the update after a kick applies N alone.
+                    code_d   = level_d;
+                    kicked_d = 1'b0;
+                    if (!kicked && move_up && level_d != CODE_MAX) begin
+                        code_d   = level_d + 11'd1;
+                        kicked_d = 1'b1;
+                    end
+                    if (!kicked && move_down && level_d != '0) begin
+                        code_d   = level_d - 11'd1;
+                        kicked_d = 1'b1;
+                    end
 
                     if (move_up || move_down) begin
                         count_d = '0;
-                        if (last_valid && last_up != move_up && turns != LOCK_TURNS)
-                            turns_d = turns + 3'd1;
+                        if (turn && turns != LOCK_TURNS) turns_d = turns + 3'd1;
                         last_up_d    = move_up;
                         last_valid_d = 1'b1;
                     end else if (count != LOCK_HOLDS) begin
@@ -398,6 +492,7 @@ module railkeep_ctrl (
                     state_d      = SEARCH;
                     count_d      = '0;
                     step_d       = STEP_RELOCK;
+                    growing_d    = 1'b1;
                     level_d      = level;
                     last_valid_d = 1'b0;
                     pinned_d     = 1'b0;

@@ -35,6 +35,9 @@ module railkeep_bench;
     logic        clk = 1'b0;
     logic        en  = 1'b0;
     logic        force_zh = 1'b0, force_zl = 1'b0, force_zl1 = 1'b0;
+    logic        preset = 1'b0;
+    logic [10:0] preset_code = '0;
+    logic [4:0]  preset_trim = '0;
     logic        cmp, plant_zh, plant_zl, plant_zl1;
     logic [15:0] coarse;
     logic [63:0] fine;
@@ -52,9 +55,9 @@ module railkeep_bench;
         .zh          (plant_zh  | force_zh),
         .zl          (plant_zl  | force_zl),
         .zl1         (plant_zl1 | force_zl1),
-        .preset      (1'b0),
-        .preset_code (11'd0),
-        .preset_trim (5'd0),
+        .preset      (preset),
+        .preset_code (preset_code),
+        .preset_trim (preset_trim),
         .coarse      (coarse),
         .fine        (fine),
         .trim        (trim),
@@ -84,6 +87,7 @@ module railkeep_bench;
     bit     measuring = 0;
     real    start_time;
     real    lock_time;
+    string  lock_by;
     integer unknown_bits, decode_errors, max_move, cal_trim;
     bit     cal_seen;
     logic [10:0] last_code;
@@ -119,7 +123,10 @@ module railkeep_bench;
     always @(negedge clk) if (measuring) begin
         unknown_bits = unknown_bits + unknown_count();
         if (!decode_ok()) decode_errors++;
-        if (locked === 1'b1 && lock_time < 0.0) lock_time = $realtime - start_time;
+        if (locked === 1'b1 && lock_time < 0.0) begin
+            lock_time = $realtime - start_time;
+            lock_by   = dut.turns == 3'd4 ? "turns" : "holds";
+        end
         if (!cal_seen && cal === 1'b0) begin
             cal_seen = 1;
             cal_trim = trim[4] ? -integer'(trim[3:0]) : integer'(trim[3:0]);
@@ -164,6 +171,7 @@ module railkeep_bench;
     // -------------------------------------------------------------------------
 
     integer cases = 0, failures = 0;
+    integer first_case = 0, last_case = 1000, index = 0;
 
     task automatic set_corner(string corner);
         if (corner == "slow") begin
@@ -210,7 +218,7 @@ module railkeep_bench;
         force_zh = 1'b0; force_zl = 1'b0; force_zl1 = 1'b0;
         plant.load   = load_before;
         plant.offset = offset_mv * 1.0e-3;
-        plant.seed   = cases + 11;
+        plant.seed   = index + 10;
         plant.reset_state();
         #(200.0);
         @(posedge clk);
@@ -218,6 +226,7 @@ module railkeep_bench;
         en           = 1'b1;
         start_time   = $realtime;
         lock_time    = -1.0;
+        lock_by      = "-";
         unknown_bits = 0; decode_errors = 0; max_move = 0; cal_seen = 0; cal_trim = 99;
         last_code    = code;
         for (int i = 0; i < 4; i++) entry_time[i] = -1.0;
@@ -309,6 +318,8 @@ module railkeep_bench;
         if (max_move > MOVE_MAX)                    note(pass, reason, "move");
         if (event_kind == FLAG && injected_in != place_name(place))
                                                     note(pass, reason, "place");
+        if (preset === 1'b1 && entry_time[1] >= 0.0) note(pass, reason, "cal_entered");
+        if (preset === 1'b1 && entry_time[2] < 0.0)  note(pass, reason, "no_search");
 
         cases++;
         tail = "";
@@ -316,10 +327,10 @@ module railkeep_bench;
             failures++;
             tail = {" reason=", reason};
         end
-        $display("CASE %0s %0s lock_us=%0.3f settle_us=%0.3f mean_mv=%0.2f ripple_mv=%0.2f zone_events=%0d trim=%0d trim_target=%0.2f unknowns=%0d decode_errors=%0d max_move=%0d injected=%0s%0s",
+        $display("CASE %0s %0s lock_us=%0.3f settle_us=%0.3f mean_mv=%0.2f ripple_mv=%0.2f zone_events=%0d trim=%0d trim_target=%0.2f unknowns=%0d decode_errors=%0d max_move=%0d injected=%0s lock_by=%0s%0s",
                  name, pass ? "PASS" : "FAIL", lock_time / 1000.0, last_outside / 1000.0,
                  mean * 1000.0, ripple * 1000.0, zone_events, cal_trim, -offset_mv / 3.0,
-                 unknown_bits, decode_errors, max_move, injected_in, tail);
+                 unknown_bits, decode_errors, max_move, injected_in, lock_by, tail);
     endtask
 
     // -------------------------------------------------------------------------
@@ -331,7 +342,6 @@ module railkeep_bench;
     real    units   [0:3] = '{3.0e-6, 6.0e-6, 12.0e-6, 25.0e-6};
     real    offsets [0:8] = '{20.0, -20.0, 0.0, 11.0, -14.0, 7.0, -5.0, 17.0, -19.0};
     string  flags   [0:3] = '{"zh", "zl", "zl1", "zl_short"};
-    integer first_case = 0, last_case = 1000, index = 0;
 
     task automatic maybe(output bit run);
         run = index >= first_case && index <= last_case;
@@ -396,11 +406,29 @@ module railkeep_bench;
             end
         end
 
-        // Release at fast, 1.32 V
-        maybe(run);
-        if (run) begin
-            set_corner("fast");
-            run_case("release_fast_3_to_0.1mA", 3.0e-3, 0.1e-3, STEP, 0, 0, offsets[8]);
+        // Release after lock
+        foreach (corners[c]) begin
+            maybe(run);
+            if (run) begin
+                set_corner(corners[c]);
+                run_case($sformatf("release_%0s_3_to_0.1mA", corners[c]), 3.0e-3, 0.1e-3, STEP, 0, 0, offsets[8 - c]);
+            end
+        end
+
+        // Warm start from a stored code 20 units off and the trim CAL would find
+        foreach (corners[c]) begin
+            maybe(run);
+            if (run) begin
+                set_corner(corners[c]);
+                preset      = 1'b1;
+                preset_code = 11'($rtoi(0.4e-3 / plant.unit_nominal) + 20);
+                preset_trim = offsets[c + 2] > 0.0 ? {1'b1, 4'($rtoi(offsets[c + 2] / 3.0 + 0.5))}
+                                                   : {1'b0, 4'($rtoi(-offsets[c + 2] / 3.0 + 0.5))};
+                run_case($sformatf("warm_%0s_0.4mA", corners[c]), 0.4e-3, 0.4e-3, NONE, 0, 0, offsets[c + 2]);
+                preset      = 1'b0;
+                preset_code = '0;
+                preset_trim = '0;
+            end
         end
 
         $display("BENCH cases=%0d failures=%0d", cases, failures);

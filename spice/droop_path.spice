@@ -1,0 +1,70 @@
+* ------------------------------------------------------------------------------
+* droop_path.spice      Zone comparators, comp drivers and comp groups
+* ------------------------------------------------------------------------------
+
+.subckt droop_path VIN VSS VOUT VH VL VL1 NBIAS ZEN ZH ZL ZL1
+
+* ------------------------------------------------------------------------------
+* Zone comparators
+* ------------------------------------------------------------------------------
+
+xzh       VIN VSS VOUT    VH      NBIAS ZH  zone_comparator
+xzl       VIN VSS VL      VOUT    NBIAS ZL  zone_comparator
+xzl1      VIN VSS VL1     VOUT    NBIAS ZL1 zone_comparator
+
+* ------------------------------------------------------------------------------
+* Comp driver 1, fires group 1 on ZL
+* ------------------------------------------------------------------------------
+
+xnd1pa    FIRE1_N ZL     VIN   VIN  sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xnd1pb    FIRE1_N ZEN    VIN   VIN  sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xnd1na    FIRE1_N ZL     STACK1 VSS sg13_lv_nmos w=3u   l=0.13u ng=2 m=1
+xnd1nb    STACK1  ZEN    VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=2 m=1
+
+xinv1ap   FIRE1   FIRE1_N VIN  VIN  sg13_lv_pmos w=6u   l=0.13u ng=3 m=1
+xinv1an   FIRE1   FIRE1_N VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=3 m=1
+xinv1bp   GATE1   FIRE1   VIN  VIN  sg13_lv_pmos w=8u   l=0.13u ng=4 m=1
+xinv1bn   GATE1   FIRE1   VSS  VSS  sg13_lv_nmos w=24u  l=0.13u ng=12 m=1
+
+* ------------------------------------------------------------------------------
+* Comp driver 2, fires group 2 on ZL1
+* ------------------------------------------------------------------------------
+
+xnd2pa    FIRE2_N ZL1    VIN   VIN  sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xnd2pb    FIRE2_N ZEN    VIN   VIN  sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xnd2na    FIRE2_N ZL1    STACK2 VSS sg13_lv_nmos w=3u   l=0.13u ng=2 m=1
+xnd2nb    STACK2  ZEN    VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=2 m=1
+
+xinv2ap   FIRE2   FIRE2_N VIN  VIN  sg13_lv_pmos w=8u   l=0.13u ng=4 m=1
+xinv2an   FIRE2   FIRE2_N VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=4 m=1
+xinv2bp   GATE2   FIRE2   VIN  VIN  sg13_lv_pmos w=10u  l=0.13u ng=5 m=1
+xinv2bn   GATE2   FIRE2   VSS  VSS  sg13_lv_nmos w=30u  l=0.13u ng=15 m=1
+
+* ------------------------------------------------------------------------------
+* Comp groups
+* ------------------------------------------------------------------------------
+
+* Minimum length for current per gate area. 36 uA/um at 0.2 V dropout, slow,
+* 0.9 V, so 48u gives 1.7 mA and 64u gives 2.3 mA at VOUT 0.70 V.
+xgroup1   VOUT    GATE1   VIN  VIN  sg13_lv_pmos w=48u  l=0.13u ng=48 m=1
+xgroup2   VOUT    GATE2   VIN  VIN  sg13_lv_pmos w=64u  l=0.13u ng=64 m=1
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads, until the path is drawn
+* ------------------------------------------------------------------------------
+
+* These stand until the path is drawn and extracted
+xwire_zh     ZH      VSS cparasitic c=8f
+xwire_zl     ZL      VSS cparasitic c=8f
+xwire_zl1    ZL1     VSS cparasitic c=8f
+xwire_fire1n FIRE1_N VSS cparasitic c=3f
+xwire_fire2n FIRE2_N VSS cparasitic c=3f
+xwire_fire1  FIRE1   VSS cparasitic c=6f
+xwire_fire2  FIRE2   VSS cparasitic c=6f
+xwire_gate1  GATE1   VSS cparasitic c=40f
+xwire_gate2  GATE2   VSS cparasitic c=50f
+xwire_nbias  NBIAS   VSS cparasitic c=15f
+xwire_zen    ZEN     VSS cparasitic c=10f
+xwire_vout   VOUT    VSS cparasitic c=15f
+
+.ends droop_path
