@@ -73,6 +73,10 @@ let t_zl = -1
 let t_zl1 = -1
 let t_gate1 = -1
 let t_gate2 = -1
+let v_supply = 0
+let gate1_end = 0
+let gate2_end = 0
+let t_vl_alone = -1
 let i_path = 0
 let i_both = 0
 let t_half = -1
@@ -83,17 +87,23 @@ let i_group1 = 0
 * ------------------------------------------------------------------------------
 
 tran 20p 75n
-meas tran v_supply find v(VIN) at=35n
+meas tran v_supply find v(VIN) at=35n > /dev/null
 let half = v_supply / 2
-let gate_on = v_supply / 10
-meas tran i_path avg i(vin) from=30n to=38n
-meas tran t_vl when v(VOUT)=v(VL) fall=1
-meas tran t_vl1 when v(VOUT)=v(VL1) fall=1
-meas tran t_zl when v(ZL)=$&half rise=1
-meas tran t_zl1 when v(ZL1)=$&half rise=1
-meas tran t_gate1 when v(xdroop.GATE1)=$&gate_on fall=1
-meas tran t_gate2 when v(xdroop.GATE2)=$&gate_on fall=1
-meas tran i_both avg i(vsense) from=68n to=75n
+meas tran i_path avg i(vin) from=30n to=38n > /dev/null
+meas tran t_vl when v(VOUT)=v(VL) fall=1 > /dev/null
+meas tran t_vl1 when v(VOUT)=v(VL1) fall=1 > /dev/null
+meas tran t_zl when v(ZL)=$&half rise=1 > /dev/null
+meas tran t_zl1 when v(ZL1)=$&half rise=1 > /dev/null
+
+* The groups are mirrors, so each gate settles at its own level above VSS.
+* The driver delay runs to 90 % of the swing from VIN to that level.
+meas tran gate1_end find v(xdroop.GATE1) at=66n > /dev/null
+meas tran gate2_end find v(xdroop.GATE2) at=66n > /dev/null
+let gate1_on = gate1_end + (v_supply - gate1_end) / 10
+let gate2_on = gate2_end + (v_supply - gate2_end) / 10
+meas tran t_gate1 when v(xdroop.GATE1)=$&gate1_on fall=1 > /dev/null
+meas tran t_gate2 when v(xdroop.GATE2)=$&gate2_on fall=1 > /dev/null
+meas tran i_both avg i(vsense) from=68n to=75n > /dev/null
 
 * ------------------------------------------------------------------------------
 * Run 2: VL1 moved out of reach, so group 1 is on alone
@@ -101,10 +111,10 @@ meas tran i_both avg i(vsense) from=68n to=75n
 
 alter vl1_src dc=0.5
 tran 20p 75n
-meas tran i_group1 avg i(vsense) from=68n to=75n
+meas tran i_group1 avg i(vsense) from=68n to=75n > /dev/null
 let i_half = i_group1 / 2
-meas tran t_vl_alone when v(VOUT)=v(VL) fall=1
-meas tran t_half when i(vsense)=$&i_half rise=1
+meas tran t_vl_alone when v(VOUT)=v(VL) fall=1 > /dev/null
+meas tran t_half when i(vsense)=$&i_half rise=1 > /dev/null
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -118,11 +128,11 @@ if t_zl1 > 0 & t_vl1 > 0
   let zl1_delay_ns = (t_zl1 - t_vl1) * 1e9
   echo "zl1_delay_ns = $&zl1_delay_ns"
 end
-if t_gate1 > 0 & t_zl > 0
+if t_gate1 > 0 & t_zl > 0 & gate1_end lt v_supply - 0.2
   let driver1_ns = (t_gate1 - t_zl) * 1e9
   echo "driver1_ns = $&driver1_ns"
 end
-if t_gate2 > 0 & t_zl1 > 0
+if t_gate2 > 0 & t_zl1 > 0 & gate2_end lt v_supply - 0.2
   let driver2_ns = (t_gate2 - t_zl1) * 1e9
   echo "driver2_ns = $&driver2_ns"
 end

@@ -6,13 +6,13 @@ offset_mc: StrongARM offset before and after calibration by the controller
 .param vcm       = 0.8
 .param noise_rms = 0.3m
 .param t_first   = 50n
-.param t_run     = 1.7u
-.param t_enable  = 1.75u
-.param t_second  = 4.65u
+.param t_run     = 0.9u
+.param t_enable  = 0.6u
+.param t_second  = 3.5u
 .param span_one  = 48m
-.param span_two  = 9.6m
-.param ramp_one  = 1.6u
-.param ramp_two  = 1.6u
+.param span_two  = 5m
+.param ramp_one  = 0.8u
+.param ramp_two  = 0.625u
 
 * ------------------------------------------------------------------------------
 * Supply, clocks and enable
@@ -47,16 +47,19 @@ vramp     ramp      0        pwl(0 {vcm-span_one} {t_first} {vcm-span_one}
 +                                {t_run+10n} {vcm+0.15} {t_run+30n} 0 {t_second-150n} 0
 +                                {t_second-100n} {vcm-span_two} {t_second} {vcm-span_two}
 +                                {t_second+ramp_two} {vcm+span_two} {t_second+ramp_two+5n} {vcm+0.15})
-rramp     ramp      vout     10
-cout      vout      0        200p
 
-* Comparator noise stands in series with INP, since ngspice devices are
-* silent in transient. It is an estimate from .noise of the input pair with
-* its tail on and its drains held mid-swing, integrated to 500 MHz (a 1 ns
-* integration): 0.17 mV rms at slow -40 C, 0.20 mV at typical and 0.29 mV at
-* slow 125 C. One seeded Gaussian value per clock cycle of 0.3 mV rms
-* covers all three, and it changes in the reset half of the cycle.
-vnoise    vout      inp      dc 0 trrandom(2 25n 12.5n {noise_rms} 0)
+* Comparator noise is added to VOUT, since ngspice devices are silent in
+* transient. It is an estimate from .noise of the input pair with its tail on
+* and its drains held mid-swing, integrated to 500 MHz (a 1 ns integration):
+* 0.17 mV rms at slow -40 C, 0.20 mV at typical and 0.29 mV at slow 125 C.
+* One seeded Gaussian value per clock cycle of 0.3 mV rms covers all three.
+* It steps 1.5 ns into the reset half and settles through the output
+* capacitor (2 ns) before the next evaluation. A step at the clock edge
+* itself would put two breakpoints a rounding error apart and cost about a
+* quarter of the run time. Thresholds are read on the noise-free ramp.
+vnoise    ramp      noisy    dc 0 trrandom(2 25n 14n {noise_rms} 0)
+rramp     noisy     inp      10
+cout      inp       0        200p
 
 vtap      tap       0        {vcm}
 rtap      tap       inn      40k
@@ -75,7 +78,8 @@ xwire_cal cal       0        cparasitic c=10f
 
 .model bridge_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-.model controller d_cosim simulation="$ROOT/build/cosim/railkeep_cosim.so"
+* Output delay above the 2.5 ns maximum step, so d_cosim never truncates a step
+.model controller d_cosim simulation="$ROOT/build/cosim/railkeep_cosim.so" delay=3n
 
 abridge_in [low low low low low low
 + low low low low low low
@@ -125,17 +129,18 @@ alatch2 d_w13 d_hold d_zero d_zero d_trim2 d_trim2n trim_latch
 alatch1 d_w12 d_hold d_zero d_zero d_trim1 d_trim1n trim_latch
 alatch0 d_w11 d_hold d_zero d_zero d_trim0 d_trim0n trim_latch
 
-* the untrimmed ramp runs with CAL low while the controller is still in reset
+* The untrimmed ramp runs with CAL held low. EN rises 0.3 us before the gate
+* opens, so the 16 bias cycles (TRIM at 0) overlap the end of that ramp.
 agate   [d_w16 d_run] d_cal cal_gate
 abridge_out [d_cal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
 + [cal trim4 trim3 trim2 trim1 trim0] bridge_out
 
 .options method=gear reltol=1e-3
-.save v(vin) v(vout) v(inn) v(out) v(cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(vin) v(ramp) v(inn) v(out) v(cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .control
 set num_threads=1
-tran 1n 6.3u
+tran 2.5n 4.2u
 
 * ------------------------------------------------------------------------------
 * Thresholds
@@ -144,28 +149,29 @@ tran 1n 6.3u
 * The threshold is taken at the first OUT rise of each ramp, read 0.3 ns
 * before the deciding comparator clock edge (a multiple of 25 ns) and the edge
 * before it. A ramp that starts above its threshold, or trips only on the
-* closing step, reads as its end.
+* closing step, reads as its end. The first ramp moves 3 mV a cycle and the
+* second 0.4 mV, and the times below follow the parameters above.
 let half = 0.5*vecmax(v(vin))
-let first_end = 1.65u
-let second_end = 6.25u
+let first_end = 0.85u
+let second_end = 4.125u
 
-meas tran cal_end when v(cal)=$&half fall=1 td=1.8u
+meas tran cal_end when v(cal)=$&half fall=1 td=1u
 meas tran rise_one when v(out)=$&half rise=1 td=50n
-meas tran rise_two when v(out)=$&half rise=1 td=4.65u
+meas tran rise_two when v(out)=$&half rise=1 td=3.5u
 meas tran out_one find v(out) at=50n
-meas tran out_two find v(out) at=4.65u
+meas tran out_two find v(out) at=3.5u
 
 let edge_one = 25n*floor((rise_one - 0.1n)/25n) - 0.3n
 let before_one = edge_one - 25n
 let edge_two = 25n*floor((rise_two - 0.1n)/25n) - 0.3n
 let before_two = edge_two - 25n
-meas tran p_one find v(vout) at=$&edge_one
+meas tran p_one find v(ramp) at=$&edge_one
 meas tran n_one find v(inn) at=$&edge_one
-meas tran p_one_before find v(vout) at=$&before_one
+meas tran p_one_before find v(ramp) at=$&before_one
 meas tran n_one_before find v(inn) at=$&before_one
-meas tran p_two find v(vout) at=$&edge_two
+meas tran p_two find v(ramp) at=$&edge_two
 meas tran n_two find v(inn) at=$&edge_two
-meas tran p_two_before find v(vout) at=$&before_two
+meas tran p_two_before find v(ramp) at=$&before_two
 meas tran n_two_before find v(inn) at=$&before_two
 
 let untrimmed = 500*((p_one - n_one) + (p_one_before - n_one_before))
@@ -177,24 +183,24 @@ if rise_one gt first_end
   let untrimmed = 48
 end
 if out_two gt half
-  let residual = -9.6
+  let residual = -5
 end
 if rise_two gt second_end
-  let residual = 9.6
+  let residual = 5
 end
 
 * the second ramp must start after calibration
-let valid = cal_end lt 4.5u
+let valid = cal_end lt 3.35u
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 
-meas tran b4 find v(trim4) at=6.2u
-meas tran b3 find v(trim3) at=6.2u
-meas tran b2 find v(trim2) at=6.2u
-meas tran b1 find v(trim1) at=6.2u
-meas tran b0 find v(trim0) at=6.2u
+meas tran b4 find v(trim4) at=4.1u
+meas tran b3 find v(trim3) at=4.1u
+meas tran b2 find v(trim2) at=4.1u
+meas tran b1 find v(trim1) at=4.1u
+meas tran b0 find v(trim0) at=4.1u
 let magnitude = 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 let code = magnitude*(1 - 2*(b4 gt half))
 let pass = abs(residual) le 4

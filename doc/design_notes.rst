@@ -74,3 +74,65 @@ table gives its cause and the fix that was made.
        0.712 V, inside ZL1's hysteresis
      - The droop bench drives VOUT through 0.1 Ohm and ramps to 0.66 V
        before returning to 0.70 V
+   * - A whole-regulator run ended in a segmentation fault after 4 minutes
+     - The controller library was rebuilt while ngspice had it loaded
+     - The library is built once by make before any run, and no run
+       rebuilds it
+   * - The whole regulator took 7.4 CPU minutes for 5 us at typical
+     - The StrongARM's edges and the controller's events force short steps
+       at each clock, and reltol 1e-4 added more
+     - reltol 1e-3 and a 1 ns maximum step gave the same start-up (within
+       0.1 mV at every 0.2 us sample) in 4.0 CPU minutes
+   * - Trim step of 8.5 mV at slow and 13 mV at fast in the first StrongARM
+     - The threshold shift per trim capacitor scales with the input pair's
+       I/gm, which near weak inversion follows temperature
+     - Integration capacitors of 7.5 um square and a 4 um tail. The step is
+       3.1 mV at slow and 4.95 mV at fast, so the plan's 4 mV aim is missed
+       at fast, because a 40 mV span at slow forces it
+   * - The negative trim side 12 to 15 percent shorter than the positive
+     - The negative trip sits at a lower common mode with less overdrive
+     - Sized on the shorter side (43 mV at slow)
+   * - CAL saw a false offset, codes +3 and -3 both decided low at slow,
+       125 C
+     - The internal positive input reached VT through two switches in
+       series, so its kickback settled unlike the negative side
+     - The CAL shunt goes to the INN pin, with a matched always-off dummy on
+       the internal negative input (CAL against normal threshold 0.46 mV)
+   * - CAL ended one code low at slow, 125 C (residual -5.7 mV)
+     - The SAR keeps the last code that does not cross zero, so the residual
+       can be a whole step, and the step there is 4.75 mV
+     - During CAL a two-thirds unit capacitor goes on the side opposite the
+       magnitude capacitors, which moves the CAL threshold by half a step
+       and centres the residual
+   * - offset_mc took 56 CPU seconds a sample
+     - The seeded noise source stepped on the clock edge, which forced about
+       25 short steps a cycle
+     - The noise steps 1.5 ns after the edge, ahead of an RC filter, and the
+       run is shorter (35 s a sample)
+   * - Comp groups seven times stronger at fast than at slow (12.1 against
+       1.72 mA for group 1)
+     - A PMOS switch driven to VSS carries whatever the corner gives, and it
+       is sized for slow, 0.9 V. In the whole regulator this overshot VH
+       after the step at typical and can sustain a release limit cycle
+     - Each group is a switched current mirror: the driver pulls the gate
+       through a switch and an L 0.5 um sink set from NBIAS, so the group
+       current is a ratio of the sink. Group 1 now runs from 1.76 mA (slow)
+       to 3.98 mA (fast). At slow, 0.9 V the gate still falls near VSS
+   * - A shared static replica for both group gates gave 0.93 to 1.34 mA at
+       slow
+     - Its sink saturated and held the gate 50 to 120 mV above VSS, and the
+       group is that sensitive to gate voltage at slow, 0.9 V
+     - One switched mirror per group, and groups widened to 88 and 116 um
+   * - Group 2 reads 20 to 50 percent above its DC value (still open)
+     - When the switches turn on, each sink's drain jumps about 0.4 V and
+       couples into the sink gate line, which only a 2.5 uA diode restores
+     - A decoupling NMOS halved the jump. A lower impedance on the sink gate
+       line is the next step
+   * - Whole-regulator runs stopped with "timestep too small" at a clock
+       edge, at random times from 5.7 to 9.6 us
+     - d_cosim's output delay defaulted to 1 ns, below the 1 ns maximum step
+       plus event times, so an output that fell in the past made d_cosim
+       truncate the step, and its fallback can shrink it without limit
+     - The controller's clock-to-output delay is set to 1.5 ns, above the
+       maximum step, so every output is scheduled forward (3 ns in
+       offset_mc, whose maximum step is 2.5 ns)

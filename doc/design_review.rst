@@ -107,8 +107,9 @@ the plan as written and is entered here with the rule taken.
      - LOCKED and ZEN also rise after a fixed count of consecutive holding
        TRACK updates. regulate prints zone_events as -1 while LOCKED is low,
        which fails the zone_quiet row
-     - zone_events rule built (railkeep/measure.py); the controller rule is
-       with the controller, whose bench is not yet in the project
+     - fixed: LOCKED and ZEN also rise after 16 consecutive holding updates
+       (rtl/railkeep_ctrl.sv). Logic bench cases at 3 mA lock this way, and
+       regulate prints zone_events as -1 while LOCKED is low
    * - S2
      - After a 3 to 0.1 mA release at fast, 1.32 V, a comp group much
        stronger than needed and TRACK stepping down can sustain a limit cycle
@@ -117,14 +118,21 @@ the plan as written and is entered here with the rule taken.
        number of updates after a zone-low event. The load_release bench
        (3 to 0.1 mA at 8 us) carries the project rows release_peak and
        release_regulated
-     - bench and rows built; both rows pending until the droop path exists
+     - fixed in the controller: a ZL pulse shorter than a clock is latched,
+       and down moves are blocked for 8 updates after a low-side flag. The
+       comp groups are current mirrors, so they no longer grow sevenfold at
+       fast. The logic bench release case at fast and the transistor
+       load_release bench carry it; whatever they leave unmet stands on
+       signoff/pending
    * - S3
      - The comparator decision steered the code logic directly, with 4.5 ns
        left at slow, and a late decision could be seen differently by
        different registers
      - CMP passes one capture register before any other logic, and the
        tracking loop is sized with that latency
-     - with the controller; the flow's input constraint comes with the flow
+     - fixed: one capture register (decision) samples CMP and every
+       decision is taken from it. The flow's input constraint comes with the
+       flow
    * - S4
      - A warm start from a code stored at another load settles in about
        48 us, because TRACK moves one unit an update and zone flags are
@@ -132,4 +140,7 @@ the plan as written and is entered here with the rule taken.
      - After PRESET, SEARCH starts from the loaded code with the 32-unit
        step, then TRACK. The logic bench gets warm starts from 0 V with a
        changed load
-     - not built yet (warm_start on signoff/pending)
+     - fixed in the controller: with PRESET high at enable, PRESET_CODE and
+       PRESET_TRIM are loaded, CAL is skipped and SEARCH starts from the
+       loaded code with the 32-unit step. Logic bench warm-start cases at the
+       three corners. Not yet run on transistors

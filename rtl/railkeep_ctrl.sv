@@ -30,6 +30,7 @@ module railkeep_ctrl (
     localparam logic [8:0]  STEP_START    = 9'd256;
     localparam logic [8:0]  STEP_WARM     = 9'd32;
     localparam logic [8:0]  STEP_RELOCK   = 9'd4;
+    localparam logic [8:0]  STEP_FLOOR    = 9'd8;
     localparam logic [10:0] MOVE_LIMIT    = 11'd32;
     localparam logic [6:0]  BIAS_CYCLES   = 7'd16;
     localparam logic [6:0]  SETTLE_CYCLES = 7'd2;
@@ -44,6 +45,7 @@ module railkeep_ctrl (
     localparam logic [10:0] TURN_JUMP     = 11'd16;
     localparam logic [6:0]  PIVOT_HOLDS   = 7'd4;
     localparam logic [1:0]  MOVE_SPACING  = 2'd3;
+    localparam logic [1:0]  RELOCK_WAIT   = 2'd1;
 
     typedef enum logic [1:0] {OFF, CAL, SEARCH, TRACK} state_t;
 
@@ -150,6 +152,7 @@ module railkeep_ctrl (
     logic [2:0]  turns,      turns_d;
     logic [3:0]  block,      block_d;
     logic        pinned,     pinned_d;
+    logic [3:0]  pin_count,  pin_count_d;
     logic [10:0] bracket,    bracket_d;
     logic        bracketed,  bracketed_d;
     logic [10:0] level_last, level_older;
@@ -183,6 +186,7 @@ module railkeep_ctrl (
             turns      <= '0;
             block      <= '0;
             pinned     <= 1'b0;
+            pin_count  <= '0;
             quiet      <= '0;
             warm       <= 1'b0;
             pivot      <= '0;
@@ -211,6 +215,7 @@ module railkeep_ctrl (
             turns      <= turns_d;
             block      <= block_d;
             pinned     <= pinned_d;
+            pin_count  <= pin_count_d;
             quiet      <= quiet_d;
             warm       <= warm_d;
             pivot      <= pivot_d;
@@ -259,6 +264,7 @@ module railkeep_ctrl (
         primed_d     = primed;
         turns_d      = turns;
         pinned_d     = pinned;
+        pin_count_d  = pin_count;
         bracket_d    = bracket;
         bracketed_d  = bracketed;
         quiet_d      = quiet;
@@ -369,12 +375,17 @@ module railkeep_ctrl (
                     upper_d      = 1'b1;
                     code_d       = level;
                     trim_d       = to_sign_magnitude(trim_plus < 0, trim_plus);
+                end else if (locked && quiet != RELOCK_WAIT && !(growing && step >= 9'd16)) begin
+                    // A re-lock with a small step waits a cycle after each
+                    // move, because the decision it would use predates it
+                    quiet_d = quiet + 2'd1;
                 end else if (count != '0 && (down_allowed || !decision)) begin
+                    quiet_d  = '0;
                     move_up  = ~decision;
                     turn     = last_valid && (move_up != last_up);
-                    // At start-up the middle of a bracket is close to the
-                    // balance code, so the step is quartered there.
-                    step_use = turn ? (bracketed && !locked ? step >> 2 : step >> 1) : step;
+                    // The middle of a bracket is close to the balance code,
+                    // so the step is quartered there.
+                    step_use = turn ? (bracketed ? step >> 2 : step >> 1) : step;
 
                     // A turn is seen two cycles late and the output node
                     // integrates, so N goes back to the middle of the last two
@@ -410,6 +421,12 @@ module railkeep_ctrl (
                     // used up while VOUT still slews back from a rail.
                     step_d       = blocked && !(pinned && !turn) ? step_use >> 1 : step_use;
 
+                    // Pinned at zero, VOUT falls only as fast as a light load
+                    // discharges it, so a long pin means a small balance code
+                    // and the step halves every 16 blocked moves down to a floor.
+                    pin_count_d = blocked && pinned && !move_up ? pin_count + 4'd1 : '0;
+                    if (pin_count == 4'd15 && step_use > STEP_FLOOR) step_d = step_use >> 1;
+
                     // A re-lock starts small, and doubles its step up to the
                     // move limit while the zone flag on the side it moves
                     // away from is still set, until the first turn. The
@@ -418,6 +435,10 @@ module railkeep_ctrl (
                     if (turn || blocked) growing_d = 1'b0;
                     else if (growing && count > 7'd4 && step_use < 9'(MOVE_LIMIT) && (move_up ? still_low : still_high))
                         step_d = step_use << 1;
+                    // A re-lock ends on a down move, so TRACK starts with VOUT
+                    // at or above VT rather than falling away below it
+                    if (locked && move_up && step_d == '0) step_d = 9'd1;
+
                     pinned_d     = blocked;
                     last_up_d    = move_up;
                     last_valid_d = 1'b1;
@@ -493,6 +514,7 @@ module railkeep_ctrl (
                     count_d      = '0;
                     step_d       = STEP_RELOCK;
                     growing_d    = 1'b1;
+                    quiet_d      = RELOCK_WAIT;
                     level_d      = level;
                     last_valid_d = 1'b0;
                     pinned_d     = 1'b0;

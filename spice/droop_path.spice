@@ -13,6 +13,19 @@ xzl       VIN VSS VL      VOUT    NBIAS ZL  zone_comparator
 xzl1      VIN VSS VL1     VOUT    NBIAS ZL1 zone_comparator
 
 * ------------------------------------------------------------------------------
+* Sink bias
+* ------------------------------------------------------------------------------
+
+xsbias_n  SBIAS   NBIAS   VSS  VSS  sg13_lv_nmos w=0.5u l=8u  ng=1 m=1
+xsbias_pd SBIAS   SBIAS   VIN  VIN  sg13_lv_pmos w=1u   l=0.5u ng=1 m=1
+xsbias_pm VSINK   SBIAS   VIN  VIN  sg13_lv_pmos w=1u   l=0.5u ng=1 m=1
+xsbias_nd VSINK   VSINK   VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+
+* Gate capacitance holds VSINK while the switches turn on. The sink drains
+* couple into it through Cgd, and the 2.5 uA diode alone restores it slowly.
+xsdecap   VSS     VSINK   VSS  VSS  sg13_lv_nmos w=10u  l=10u  ng=1 m=1
+
+* ------------------------------------------------------------------------------
 * Comp driver 1, fires group 1 on ZL
 * ------------------------------------------------------------------------------
 
@@ -23,8 +36,10 @@ xnd1nb    STACK1  ZEN    VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=2 m=1
 
 xinv1ap   FIRE1   FIRE1_N VIN  VIN  sg13_lv_pmos w=6u   l=0.13u ng=3 m=1
 xinv1an   FIRE1   FIRE1_N VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=3 m=1
-xinv1bp   GATE1   FIRE1   VIN  VIN  sg13_lv_pmos w=8u   l=0.13u ng=4 m=1
-xinv1bn   GATE1   FIRE1   VSS  VSS  sg13_lv_nmos w=24u  l=0.13u ng=12 m=1
+xinv1bp   GATE1   FIRE1   VIN  VIN  sg13_lv_pmos w=14u  l=0.13u ng=7 m=1
+xswitch1  GATE1   FIRE1   SINK1 VSS sg13_lv_nmos w=20u  l=0.13u ng=10 m=1
+xsink1    SINK1   VSINK   VSS  VSS  sg13_lv_nmos w=72u  l=0.5u  ng=12 m=1
+xmirror1  GATE1   GATE1   VIN  VIN  sg13_lv_pmos w=12u  l=0.13u ng=12 m=1
 
 * ------------------------------------------------------------------------------
 * Comp driver 2, fires group 2 on ZL1
@@ -37,17 +52,20 @@ xnd2nb    STACK2  ZEN    VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=2 m=1
 
 xinv2ap   FIRE2   FIRE2_N VIN  VIN  sg13_lv_pmos w=8u   l=0.13u ng=4 m=1
 xinv2an   FIRE2   FIRE2_N VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=4 m=1
-xinv2bp   GATE2   FIRE2   VIN  VIN  sg13_lv_pmos w=10u  l=0.13u ng=5 m=1
-xinv2bn   GATE2   FIRE2   VSS  VSS  sg13_lv_nmos w=30u  l=0.13u ng=15 m=1
+xinv2bp   GATE2   FIRE2   VIN  VIN  sg13_lv_pmos w=18u  l=0.13u ng=9 m=1
+xswitch2  GATE2   FIRE2   SINK2 VSS sg13_lv_nmos w=26u  l=0.13u ng=13 m=1
+xsink2    SINK2   VSINK   VSS  VSS  sg13_lv_nmos w=96u  l=0.5u  ng=16 m=1
+xmirror2  GATE2   GATE2   VIN  VIN  sg13_lv_pmos w=16u  l=0.13u ng=16 m=1
 
 * ------------------------------------------------------------------------------
 * Comp groups
 * ------------------------------------------------------------------------------
 
-* Minimum length for current per gate area. 36 uA/um at 0.2 V dropout, slow,
-* 0.9 V, so 48u gives 1.7 mA and 64u gives 2.3 mA at VOUT 0.70 V.
-xgroup1   VOUT    GATE1   VIN  VIN  sg13_lv_pmos w=48u  l=0.13u ng=48 m=1
-xgroup2   VOUT    GATE2   VIN  VIN  sg13_lv_pmos w=64u  l=0.13u ng=64 m=1
+* Each group mirrors the diode on its gate, so the switched sink sets its
+* current at typical and fast. At slow 0.9 V the diode cannot carry the sink
+* current and the gate falls near VSS, which sizes the widths for 1.5 and 2 mA.
+xgroup1   VOUT    GATE1   VIN  VIN  sg13_lv_pmos w=88u  l=0.13u ng=88 m=1
+xgroup2   VOUT    GATE2   VIN  VIN  sg13_lv_pmos w=116u l=0.13u ng=116 m=1
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads, until the path is drawn

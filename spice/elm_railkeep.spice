@@ -72,7 +72,10 @@ xwire_zl1    ZL1    VSS cparasitic c=5f
 * because XSPICE's 1 ns defaults would add a whole nanosecond to every path.
 .model bridge_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-.model controller d_cosim simulation="$ROOT/build/cosim/railkeep_cosim.so"
+* The controller's clock-to-output delay is 1.5 ns. It must stay above the
+* benches' 1 ns maximum step, because d_cosim otherwise truncates the step to
+* an output in the past and can collapse it ("timestep too small").
+.model controller d_cosim simulation="$ROOT/build/cosim/railkeep_cosim.so" delay=1.5n
 
 * din node list, MSB first
 abridge_in [PRESET_TRIM_4 PRESET_TRIM_3 PRESET_TRIM_2 PRESET_TRIM_1 PRESET_TRIM_0 PRESET_CODE_10

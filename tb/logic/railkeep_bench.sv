@@ -173,25 +173,36 @@ module railkeep_bench;
     integer cases = 0, failures = 0;
     integer first_case = 0, last_case = 1000, index = 0;
 
+    // Group currents at VOUT 0.70 V, zone delays and hysteresis from the droop
+    // path schematic bench, typical hysteresis taken between slow and fast
     task automatic set_corner(string corner);
         if (corner == "slow") begin
             plant.vin            = 0.9;
             plant.unit_nominal   = 3.0e-6;
             plant.capacitance    = 220.0e-12;
-            plant.group1_nominal = 1.5e-3;
-            plant.group2_nominal = 2.0e-3;
+            plant.group1_nominal = 1.72e-3;
+            plant.group2_nominal = 2.22e-3;
+            plant.zone_delay     = 2.5;
+            plant.driver_delay   = 0.5;
+            plant.hysteresis     = 5.0e-3;
         end else if (corner == "fast") begin
             plant.vin            = 1.32;
             plant.unit_nominal   = 25.0e-6;
             plant.capacitance    = 180.0e-12;
-            plant.group1_nominal = 7.0e-3;
-            plant.group2_nominal = 9.0e-3;
+            plant.group1_nominal = 12.1e-3;
+            plant.group2_nominal = 15.2e-3;
+            plant.zone_delay     = 3.4;
+            plant.driver_delay   = 0.2;
+            plant.hysteresis     = 11.0e-3;
         end else begin
             plant.vin            = 1.2;
             plant.unit_nominal   = 11.0e-6;
             plant.capacitance    = 200.0e-12;
-            plant.group1_nominal = 4.0e-3;
-            plant.group2_nominal = 5.0e-3;
+            plant.group1_nominal = 7.53e-3;
+            plant.group2_nominal = 9.56e-3;
+            plant.zone_delay     = 2.6;
+            plant.driver_delay   = 0.35;
+            plant.hysteresis     = 8.0e-3;
         end
     endtask
 

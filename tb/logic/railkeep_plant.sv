@@ -29,19 +29,24 @@ module railkeep_plant (
     localparam real TRIM_STEP  = 3.0e-3;
     localparam real KNEE       = 0.15;      // V, triode to saturation
     localparam real LAMBDA     = 0.1;       // 1/V
-    localparam real ZONE_DELAY = 2.0;       // ns
-    localparam real CMP_DELAY  = 1.0;       // ns
+    localparam real GROUP_VOUT = 0.70;      // V, where group currents are given
+    localparam real CMP_DELAY  = 2.0;       // ns
     localparam real CMP_REGEN  = 0.4;       // ns per e-fold of overdrive
 
     // -------------------------------------------------------------------------
     // Case settings, written by the bench
     // -------------------------------------------------------------------------
 
+    // Group currents, zone delays and hysteresis come from the droop path
+    // schematic bench (10 mV/ns ramp), typical values shown here.
     real    vin            = 1.2;
     real    unit_nominal   = 11.0e-6;       // A at VOUT = VT
     real    capacitance    = 200.0e-12;
-    real    group1_nominal = 4.0e-3;
-    real    group2_nominal = 5.0e-3;
+    real    group1_nominal = 7.53e-3;       // A at VOUT = GROUP_VOUT
+    real    group2_nominal = 9.56e-3;
+    real    zone_delay     = 2.6;           // ns, crossing to driver input
+    real    driver_delay   = 0.35;          // ns
+    real    hysteresis     = 8.0e-3;
     real    load           = 0.4e-3;
     real    offset         = 0.0;
     real    noise_sigma    = 0.3e-3;
@@ -57,8 +62,8 @@ module railkeep_plant (
         return $tanh(vds / KNEE) * (1.0 + LAMBDA * (vds > 0.0 ? vds : -vds));
     endfunction
 
-    function automatic real scaled(real nominal);
-        return nominal * device_law(vin - vout) / device_law(vin - VT);
+    function automatic real scaled(real nominal, real reference);
+        return nominal * device_law(vin - vout) / device_law(vin - reference);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -68,6 +73,7 @@ module railkeep_plant (
     integer units;
     real    current;
     logic   zh_raw = 1'b0, zl_raw = 1'b0, zl1_raw = 1'b0;
+    logic   group1 = 1'b0, group2 = 1'b0;
 
     initial begin
         zh  = 1'b0;
@@ -84,21 +90,27 @@ module railkeep_plant (
 
     initial forever begin
         #(TIME_STEP);
-        current = units * scaled(unit_nominal);
-        if (zen === 1'b1 && zl === 1'b1)  current = current + scaled(group1_nominal);
-        if (zen === 1'b1 && zl1 === 1'b1) current = current + scaled(group2_nominal);
+        current = units * scaled(unit_nominal, VT);
+        if (group1 === 1'b1) current = current + scaled(group1_nominal, GROUP_VOUT);
+        if (group2 === 1'b1) current = current + scaled(group2_nominal, GROUP_VOUT);
         if (vout > 0.0) current = current - load;
         vout = vout + current * TIME_STEP * 1.0e-9 / capacitance;
         if (vout < 0.0) vout = 0.0;
-        zh_raw  = vout > VH;
-        zl_raw  = vout < VL;
-        zl1_raw = vout < VL1;
+
+        // Each flag trips at its threshold and clears a hysteresis width back
+        zh_raw  = zh_raw  ? vout > VH - hysteresis  : vout > VH;
+        zl_raw  = zl_raw  ? vout < VL + hysteresis  : vout < VL;
+        zl1_raw = zl1_raw ? vout < VL1 + hysteresis : vout < VL1;
     end
 
-    // Transport delay keeps pulses shorter than the delay
-    always @(zh_raw)  zh  <= #(ZONE_DELAY) zh_raw;
-    always @(zl_raw)  zl  <= #(ZONE_DELAY) zl_raw;
-    always @(zl1_raw) zl1 <= #(ZONE_DELAY) zl1_raw;
+    // Transport delays keep pulses shorter than the delay
+    always @(zh_raw)  zh  <= #(zone_delay) zh_raw;
+    always @(zl_raw)  zl  <= #(zone_delay) zl_raw;
+    always @(zl1_raw) zl1 <= #(zone_delay) zl1_raw;
+
+    // The comp groups see the flags through their drivers
+    always @(zl or zen)  group1 <= #(driver_delay) zen === 1'b1 && zl === 1'b1;
+    always @(zl1 or zen) group2 <= #(driver_delay) zen === 1'b1 && zl1 === 1'b1;
 
     // -------------------------------------------------------------------------
     // StrongARM, decides on the falling edge
@@ -107,7 +119,7 @@ module railkeep_plant (
     real    overdrive, delay, noise;
     integer trim_value;
 
-    // Resolution slows as the overdrive falls, up to 9 ns, always before the
+    // Resolution slows as the overdrive falls, up to 10 ns, always before the
     // next rising edge 12.5 ns later.
     always @(negedge clk) begin
         trim_value = trim[4] ? -integer'(trim[3:0]) : integer'(trim[3:0]);
