@@ -133,6 +133,8 @@ table gives its cause and the fix that was made.
      - d_cosim's output delay defaulted to 1 ns, below the 1 ns maximum step
        plus event times, so an output that fell in the past made d_cosim
        truncate the step, and its fallback can shrink it without limit
-     - The controller's clock-to-output delay is set to 1.5 ns, above the
-       maximum step, so every output is scheduled forward (3 ns in
-       offset_mc, whose maximum step is 2.5 ns)
+     - The controller's clock-to-output delay is set to 1.5 ns, so every
+       output is scheduled forward (3 ns in offset_mc). Runs with a 1 ns
+       maximum step still stopped twice as a zone flag or CMP switched, and
+       none of four runs with a 0.5 ns step did, so the regulator benches
+       use 0.5 ns. The cause of the remaining stops was not isolated

@@ -163,6 +163,7 @@ module railkeep_ctrl (
     logic [1:0]  streak,     streak_d;
     logic        growing,    growing_d;
     logic        kicked,     kicked_d;
+    logic        from_low,   from_low_d;
 
     logic [10:0] code_d;
     logic [4:0]  trim_d;
@@ -194,6 +195,7 @@ module railkeep_ctrl (
             streak     <= '0;
             growing    <= 1'b0;
             kicked     <= 1'b0;
+            from_low   <= 1'b0;
             bracket    <= '0;
             bracketed  <= 1'b0;
             level_last <= '0;
@@ -223,6 +225,7 @@ module railkeep_ctrl (
             streak     <= streak_d;
             growing    <= growing_d;
             kicked     <= kicked_d;
+            from_low   <= from_low_d;
             bracket    <= bracket_d;
             bracketed  <= bracketed_d;
             level_last <= level;
@@ -274,6 +277,7 @@ module railkeep_ctrl (
         streak_d     = streak;
         growing_d    = growing;
         kicked_d     = kicked;
+        from_low_d   = from_low;
         code_d       = code;
         trim_d       = trim;
         cal_d        = cal;
@@ -362,7 +366,11 @@ module railkeep_ctrl (
             // VT, so down moves are skipped there and do not count as turns.
             SEARCH: begin
                 count_d = count + 7'd1;
-                if (step == '0 || count == SEARCH_CYCLES) begin
+                // A re-lock raised by a low-side flag goes back to TRACK at
+                // the one-unit step. The comp groups held VOUT near VL until
+                // N reached the balance code, and with a large unit the last
+                // halvings only hunt around it.
+                if (step == '0 || count == SEARCH_CYCLES || (locked && from_low && !growing && step == 9'd1)) begin
                     state_d      = TRACK;
                     count_d      = '0;
                     turns_d      = '0;
@@ -425,7 +433,7 @@ module railkeep_ctrl (
                     // discharges it, so a long pin means a small balance code
                     // and the step halves every 16 blocked moves down to a floor.
                     pin_count_d = blocked && pinned && !move_up ? pin_count + 4'd1 : '0;
-                    if (pin_count == 4'd15 && step_use > STEP_FLOOR) step_d = step_use >> 1;
+                    if (pin_count == 4'd15 && step_use > (locked ? STEP_RELOCK : STEP_FLOOR)) step_d = step_use >> 1;
 
                     // A re-lock starts small, and doubles its step up to the
                     // move limit while the zone flag on the side it moves
@@ -514,6 +522,7 @@ module railkeep_ctrl (
                     count_d      = '0;
                     step_d       = STEP_RELOCK;
                     growing_d    = 1'b1;
+                    from_low_d   = zone_low;
                     quiet_d      = RELOCK_WAIT;
                     level_d      = level;
                     last_valid_d = 1'b0;

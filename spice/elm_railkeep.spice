@@ -73,7 +73,7 @@ xwire_zl1    ZL1    VSS cparasitic c=5f
 .model bridge_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 * The controller's clock-to-output delay is 1.5 ns. It must stay above the
-* benches' 1 ns maximum step, because d_cosim otherwise truncates the step to
+* benches' 0.5 ns maximum step, because d_cosim otherwise truncates the step to
 * an output in the past and can collapse it ("timestep too small").
 .model controller d_cosim simulation="$ROOT/build/cosim/railkeep_cosim.so" delay=1.5n
 

@@ -15,6 +15,8 @@ module railkeep_bench;
     localparam real RUN_TIME      = 17000.0;   // ns after en
     localparam real EVENT_TIME    = 10500.0;   // ns after en
     localparam real WINDOW        = 3000.0;    // ns, late window
+    localparam real RELOCK_TIME   = 3000.0;    // ns, step to regulated window
+    localparam real REGULATED     = 1000.0;    // ns, regulated window
     localparam real BAND          = 15.0e-3;
     localparam real RIPPLE_MAX    = 30.0e-3;
     localparam real SETTLE_MAX    = 10000.0;   // ns
@@ -173,35 +175,36 @@ module railkeep_bench;
     integer cases = 0, failures = 0;
     integer first_case = 0, last_case = 1000, index = 0;
 
-    // Group currents at VOUT 0.70 V, zone delays and hysteresis from the droop
-    // path schematic bench, typical hysteresis taken between slow and fast
+    // Group currents at VOUT 0.70 V, zone and driver delays and hysteresis
+    // from the schematic droop response bench (switched current mirror
+    // groups), typical hysteresis taken between slow and fast
     task automatic set_corner(string corner);
         if (corner == "slow") begin
             plant.vin            = 0.9;
             plant.unit_nominal   = 3.0e-6;
             plant.capacitance    = 220.0e-12;
-            plant.group1_nominal = 1.72e-3;
-            plant.group2_nominal = 2.22e-3;
-            plant.zone_delay     = 2.5;
-            plant.driver_delay   = 0.5;
+            plant.group1_nominal = 1.76e-3;
+            plant.group2_nominal = 2.33e-3;
+            plant.zone_delay     = 2.48;
+            plant.driver_delay   = 0.67;
             plant.hysteresis     = 5.0e-3;
         end else if (corner == "fast") begin
             plant.vin            = 1.32;
             plant.unit_nominal   = 25.0e-6;
             plant.capacitance    = 180.0e-12;
-            plant.group1_nominal = 12.1e-3;
-            plant.group2_nominal = 15.2e-3;
-            plant.zone_delay     = 3.4;
-            plant.driver_delay   = 0.2;
+            plant.group1_nominal = 3.98e-3;
+            plant.group2_nominal = 6.45e-3;
+            plant.zone_delay     = 3.43;
+            plant.driver_delay   = 0.30;
             plant.hysteresis     = 11.0e-3;
         end else begin
             plant.vin            = 1.2;
             plant.unit_nominal   = 11.0e-6;
             plant.capacitance    = 200.0e-12;
-            plant.group1_nominal = 7.53e-3;
-            plant.group2_nominal = 9.56e-3;
-            plant.zone_delay     = 2.6;
-            plant.driver_delay   = 0.35;
+            plant.group1_nominal = 3.59e-3;
+            plant.group2_nominal = 5.62e-3;
+            plant.zone_delay     = 2.60;
+            plant.driver_delay   = 0.36;
             plant.hysteresis     = 8.0e-3;
         end
     endtask
@@ -218,8 +221,8 @@ module railkeep_bench;
         real    now, error, settle_end, window_start, flag_start, flag_length;
         real    last_outside, window_min, window_max, window_sum, quiet_start, mean, ripple;
         real    edge_times [0:EDGES_MAX-1];
-        integer window_samples, edges, zone_events, steps;
-        real    trim_residual;
+        integer window_samples, edges, zone_events, steps, unregulated;
+        real    trim_residual, worst_error;
         logic   zone_any, zone_before;
         bit     injected, flag_on, pass;
         string  injected_in, reason, tail;
@@ -249,6 +252,8 @@ module railkeep_bench;
         last_outside   = 0.0;
         window_min     = 10.0; window_max = -10.0; window_sum = 0.0; window_samples = 0;
         edges          = 0;
+        unregulated    = 0;
+        worst_error    = 0.0;
         zone_before    = 1'b0;
         injected       = 0; flag_on = 0; injected_in = "-";
         flag_start     = 0.0;
@@ -285,6 +290,16 @@ module railkeep_bench;
 
             // Settling, from en to the last exit from the band
             if (now <= settle_end && (error > BAND || error < -BAND)) last_outside = now;
+
+            // A microsecond in band before the step, and another three
+            // microseconds after it
+            if (event_kind == STEP && (error > BAND || error < -BAND) &&
+                ((now >= EVENT_TIME - REGULATED && now < EVENT_TIME) ||
+                 (now >= EVENT_TIME + RELOCK_TIME && now < EVENT_TIME + RELOCK_TIME + REGULATED)))
+            begin
+                unregulated++;
+                if (error > worst_error || -error > worst_error) worst_error = error > 0.0 ? error : -error;
+            end
 
             // Late window
             if (now >= window_start) begin
@@ -327,6 +342,7 @@ module railkeep_bench;
         if (unknown_bits != 0)                      note(pass, reason, "unknown");
         if (decode_errors != 0)                     note(pass, reason, "decode");
         if (max_move > MOVE_MAX)                    note(pass, reason, "move");
+        if (unregulated != 0)                       note(pass, reason, "regulated");
         if (event_kind == FLAG && injected_in != place_name(place))
                                                     note(pass, reason, "place");
         if (preset === 1'b1 && entry_time[1] >= 0.0) note(pass, reason, "cal_entered");
@@ -338,10 +354,10 @@ module railkeep_bench;
             failures++;
             tail = {" reason=", reason};
         end
-        $display("CASE %0s %0s lock_us=%0.3f settle_us=%0.3f mean_mv=%0.2f ripple_mv=%0.2f zone_events=%0d trim=%0d trim_target=%0.2f unknowns=%0d decode_errors=%0d max_move=%0d injected=%0s lock_by=%0s%0s",
+        $display("CASE %0s %0s lock_us=%0.3f settle_us=%0.3f mean_mv=%0.2f ripple_mv=%0.2f zone_events=%0d trim=%0d trim_target=%0.2f unknowns=%0d decode_errors=%0d max_move=%0d worst_mv=%0.1f injected=%0s lock_by=%0s%0s",
                  name, pass ? "PASS" : "FAIL", lock_time / 1000.0, last_outside / 1000.0,
                  mean * 1000.0, ripple * 1000.0, zone_events, cal_trim, -offset_mv / 3.0,
-                 unknown_bits, decode_errors, max_move, injected_in, lock_by, tail);
+                 unknown_bits, decode_errors, max_move, worst_error * 1000.0, injected_in, lock_by, tail);
     endtask
 
     // -------------------------------------------------------------------------
@@ -439,6 +455,17 @@ module railkeep_bench;
                 preset      = 1'b0;
                 preset_code = '0;
                 preset_trim = '0;
+            end
+        end
+
+        // Step and release with the unit current of the transistor array
+        for (int e = 0; e < 2; e++) begin
+            maybe(run);
+            if (run) begin
+                set_corner("typical");
+                plant.unit_nominal = 26.0e-6;
+                run_case(e == 0 ? "step_typical_26uA_0.4_to_3mA" : "release_typical_26uA_3_to_0.1mA",
+                         e == 0 ? 0.4e-3 : 3.0e-3, e == 0 ? 3.0e-3 : 0.1e-3, STEP, 0, 0, offsets[e + 3]);
             end
         end
 

@@ -37,15 +37,15 @@ module railkeep_plant (
     // Case settings, written by the bench
     // -------------------------------------------------------------------------
 
-    // Group currents, zone delays and hysteresis come from the droop path
-    // schematic bench (10 mV/ns ramp), typical values shown here.
+    // Group currents, delays and hysteresis come from the schematic droop
+    // response bench, typical values shown here.
     real    vin            = 1.2;
     real    unit_nominal   = 11.0e-6;       // A at VOUT = VT
     real    capacitance    = 200.0e-12;
-    real    group1_nominal = 7.53e-3;       // A at VOUT = GROUP_VOUT
-    real    group2_nominal = 9.56e-3;
+    real    group1_nominal = 3.59e-3;       // A at VOUT = GROUP_VOUT
+    real    group2_nominal = 5.62e-3;
     real    zone_delay     = 2.6;           // ns, crossing to driver input
-    real    driver_delay   = 0.35;          // ns
+    real    driver_delay   = 0.36;          // ns
     real    hysteresis     = 8.0e-3;
     real    load           = 0.4e-3;
     real    offset         = 0.0;
