@@ -135,6 +135,6 @@ table gives its cause and the fix that was made.
        truncate the step, and its fallback can shrink it without limit
      - The controller's clock-to-output delay is set to 1.5 ns, so every
        output is scheduled forward (3 ns in offset_mc). Runs with a 1 ns
-       maximum step still stopped twice as a zone flag or CMP switched, and
-       none of four runs with a 0.5 ns step did, so the regulator benches
+       maximum step still stopped in two runs as a zone flag or CMP switched,
+       and neither of two runs with a 0.5 ns step did, so the regulator benches
        use 0.5 ns. The cause of the remaining stops was not isolated
