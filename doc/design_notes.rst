@@ -138,3 +138,36 @@ table gives its cause and the fix that was made.
        maximum step still stopped in two runs as a zone flag or CMP switched,
        and neither of two runs with a 0.5 ns step did, so the regulator benches
        use 0.5 ns. The cause of the remaining stops was not isolated
+   * - Re-lock after a false zone flag kept bouncing through VL
+     - A 32-unit first step swings VOUT by over 40 mV in one clock at
+       typical
+     - Re-lock starts at 4 units and doubles up to 32 only while the flag on
+       the side it moves away from is still set
+   * - The first re-lock turn jumped far from the balance code
+     - The midpoint used a turning point from before the event
+     - The bracket is the code after each turn or at re-lock start, and a
+       clamp clears it
+   * - TRACK cycled +-15 mV around an exact code with 25 uA units at fast
+     - The midpoint always rounded down, and the kick landed twice before
+       its effect was seen
+     - The midpoint rounds towards the last code, and a kick is followed by
+       one update of the bare code
+   * - Every comp group firing at typical and fast overshot VH in the logic
+       bench plant
+     - With the first groups (7.5 mA at typical) one firing of two zone
+       delays lifts VOUT by about 0.2 V
+     - The groups became current mirrors (see above), and the re-lock waits
+       one cycle after each move
+   * - After the 0.4 to 3 mA step at typical on transistors, VOUT swung from
+       0.73 to 0.99 V for 3 us
+     - With a 26 uA unit one unit moves VOUT by 3.3 mV a clock on 200 pF,
+       so the last halvings of the re-lock (4, 2, 1) each overshot by 20 to
+       30 mV and ZL and ZH restarted it
+     - A re-lock started by a low-side flag returns to TRACK at step 1 once
+       its growth has ended. The logic bench case with a 26 uA unit
+       reproduces the transistor run
+   * - After a release at typical the first moves up from code 0 sent VOUT
+       back to 0.9 V
+     - The search step left over was 8 against a balance code of 9
+     - After LOCKED the halving while held at code 0 goes down to the
+       re-lock step of 4
