@@ -171,3 +171,12 @@ table gives its cause and the fix that was made.
      - The search step left over was 8 against a balance code of 9
      - After LOCKED the halving while held at code 0 goes down to the
        re-lock step of 4
+   * - Three regulate runs at 1.32 V, one load_release run and four of 100
+       offset_mc samples stopped with "timestep too small" (still open)
+     - Each stop came during a slow, near-balanced StrongARM decision (in
+       CAL or TRACK), a few nanoseconds after the comparator clock rose. The
+       offset_mc case (slow, -40 C, seed 5) repeats in 26 CPU seconds and
+       runs through with a 1 ns maximum step, with reltol 1e-4, with
+       backward Euler, or with other bridge delays, so the stop depends on
+       where the time points fall and the cause is not isolated
+     - None yet. The affected rows stay on signoff/pending

@@ -31,25 +31,27 @@ project, the entry names the later work, which is also on signoff/pending.
      - One code N from 0 to 1088, median start, the step halves at each
        change of sign, and a move blocked at a clamp counts as one. A cycle
        limit ends in TRACK, never in a restart
-     - Logic bench cases at 0.1 and 0.4 mA with units of 3 to 25 uA (bench not
-       yet in the project); regulate at 1.32 V and 0.1 mA at every corner
-       (waits for the StrongARM and the droop path)
+     - Logic bench cases at 0.1 and 0.4 mA with units of 3 to 25 uA (all
+       pass except a 6 uA unit at 0.1 mA, which settles at 11.9 us); regulate
+       at 1.32 V and 0.1 mA locks at typical and fast, and stopped in ngspice
+       at slow
    * - R2
      - Hand-off and re-lock at 3 mA. A re-lock step of four coarse units
        drives VOUT past VH and the loop oscillates
      - high
      - The search runs down to single units. Re-lock starts at the present
        code with a step of 32. No move after LOCKED exceeds 32 units
-     - Logic bench zone-flag cases; load_step at every corner (peak_after_mv
-       below VH), waiting for the same blocks
+     - Logic bench zone-flag cases (all pass); load_step regulates at every
+       corner on the schematic, with peak_after_mv of 185 and 267 mV at
+       typical and fast, which still cross VH
    * - R3
      - Fine tracking at 1.32 V and light load. The array acts as a current
        source, so a sign-only loop with 25 ns latency swings 110 to 175 mV
      - high
      - Decision on the falling clock edge, a one-unit proportional kick, and
        a hold band from two decisions at TRIM + 1 and TRIM - 1
-     - Logic bench plant at 1.32 V, 0.1 and 0.4 mA; regulate ripple and
-       zone_events at every corner
+     - Logic bench plant at 1.32 V, 0.1 and 0.4 mA; regulate ripple (24.8 mV
+       worst) and zone_events (0) in the nine runs that completed
    * - R4
      - Calibration with VOUT undriven. An ideal sink pulls VOUT below ground,
        and CAL gates that joined VT to VOUT collapse the reference
@@ -57,16 +59,18 @@ project, the entry names the later work, which is also on signoff/pending.
      - PMOS-only series switch from the INP pin, off during CAL, and a PMOS
        shunt from the internal input to INN. Bench loads are kit NMOS
        mirrors (benches/fixture.spice)
-     - regulate prints vt_cal_mv and trim_code; the same seed in offset_mc
-       and a top-level run must give the same code (waits for the StrongARM)
+     - regulate prints vt_cal_mv (799.5 to 799.7 mV in every completed run)
+       and trim_code. The same-seed comparison of offset_mc and a top-level
+       run is not yet made
    * - R5
      - Zone comparator headroom at 0.9 V, slow, -40 C. A diode load leaves
        the input pair in triode
      - medium
      - Current-source first-stage loads within 0.15 V of VIN and a threshold
        that keeps 80 mV above saturation at both crossings
-     - Operating point and 10 mV/ns delay bench of the zone comparator
-       (waits for the block)
+     - droop_response bench (10 mV/ns ramp) at every corner: ZL delay 2.48 ns
+       at slow and 3.43 ns at fast; headroom of the tail and pair at least
+       0.23 V above saturation at slow, -40 C
    * - R6
      - Gate-level quiescent run of the whole sequence would take over 100 CPU
        minutes

@@ -56,7 +56,36 @@ The macro has the following pins.
 
 ## 3. Results
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run signoff/elm-railkeep.toml`
+(the same run that `make test` starts), on the schematics with estimated wire
+loads and the controller in d_cosim. No block is drawn yet, so nothing here is
+extracted, and no model exists yet. Each row names the specification's limit.
+
+| Row                          | Limit          | Result                  | Bench, where                              | Status |
+|------------------------------|----------------|-------------------------|-------------------------------------------|--------|
+| Whole sequence, typical      | regulated = 1  | 1                       | load_step, schematic, typical             | met    |
+| Whole sequence, every corner | regulated = 1  | 1, 1, 1                 | load_step, schematic, typical/slow/fast   | met    |
+| Undershoot, 0.4 to 3 mA      | 180 mV (120)   | 74.9 / 93.4 / 85.7 mV   | load_step, schematic, typical/slow/fast   | met on the schematic; counts on the extracted droop path |
+| VOUT mean error              | 15 mV          | 2.61 mV worst of 9 runs | regulate, schematic, 12 runs              | open: 3 runs stopped |
+| Ripple                       | 30 mV          | 24.8 mV worst of 9 runs | regulate, schematic                       | open: 3 runs stopped |
+| Settling from enable         | 10 us          | 7.39 us worst of 9 runs | regulate, schematic                       | open: 3 runs stopped |
+| Zone flags after LOCKED      | 0              | 0 in 9 runs             | regulate, schematic                       | open: 3 runs stopped |
+| Residual offset after trim   | 48 of 50       | 96 of 96 samples ran, all within 4 mV | offset_mc, schematic with mismatch, slow at -40 and 125 C | open: 4 samples stopped |
+| Trim span, smaller side      | 40 mV          | 54.4 / 43.2 / 69.8 mV   | trim_span, schematic                      | met    |
+| Quiescent current            | 150 uA (80)    | analog part 73.5 uA     | quiescent, schematic, typical             | open: logic not on transistors |
+| Logic bench failures         | 0              | 6 listed misses         | logic, Icarus                             | open   |
+| Unknown outputs after reset  | 0              | 0                       | logic, Icarus                             | met    |
+| Release peak (project row)   | 40 mV          | 96.2 mV slow, 386 mV typical | load_release, schematic              | open   |
+
+Three regulate runs (slow at 1.32 V and 0.1 mA, typical and fast at 1.32 V
+and 3 mA), one load_release run and four offset_mc samples stopped in
+ngspice with "timestep too small" during a slow, near-balanced StrongARM
+decision. Those rows stay open on signoff/pending until every run completes.
+The model, the logic flow and the droop path layout are not built yet.
+
+That run took 34 minutes on 8 cores (209 CPU minutes). A regulate run (8 us)
+takes about 12 CPU minutes and a load_step run (12 us) about 17, against the
+plan's budgets of 5 and 8. One offset_mc sample takes about 30 CPU seconds.
 
 ## 4. Use
 
