@@ -52,12 +52,13 @@ vsense    VOUT      ramp_node  0
 * Droop path and its loads
 * ------------------------------------------------------------------------------
 
-xdroop    VIN 0 VOUT VH VL VL1 NBIAS ZEN ZH ZL ZL1 droop_path
+xdroop    VIN 0 VOUT VH VL VL1 NBIAS ZEN ZEN ZH ZL ZL1 HOLD droop_path
 
 * top-level wire and synchroniser input on each flag
 cload_zh  ZH        0          5f
 cload_zl  ZL        0          5f
 cload_zl1 ZL1       0          5f
+cload_hold HOLD     0          40f
 
 .options method=gear reltol=1e-4
 .save v(VIN) v(VOUT) v(VL) v(VL1) v(ZL) v(ZL1) v(xdroop.GATE1) v(xdroop.GATE2)

@@ -24,7 +24,8 @@
 //   word[16]       cal
 //   word[17]       zen
 //   word[18]       locked
-//   word[31:19]    0
+//   word[19]       hen
+//   word[31:20]    0
 //   word[47:32]    coarse[15:0]
 //   word[63:48]    fine[15:0]
 //   word[95:64]    fine[47:16]
@@ -42,7 +43,7 @@ module railkeep_cosim (
     logic [15:0]  coarse;
     logic [63:0]  fine;
     logic [4:0]   trim;
-    logic         cal, zen, locked;
+    logic         cal, zen, hen, locked;
     logic [10:0]  code;
     logic [127:0] word;
 
@@ -61,11 +62,12 @@ module railkeep_cosim (
         .trim        (trim),
         .cal         (cal),
         .zen         (zen),
+        .hen         (hen),
         .locked      (locked),
         .code        (code)
     );
 
-    assign word = {16'd0, fine, coarse, 13'd0, locked, zen, cal, trim, code};
+    assign word = {16'd0, fine, coarse, 12'd0, hen, locked, zen, cal, trim, code};
     assign dout0 = word[31:0];
     assign dout1 = word[63:32];
     assign dout2 = word[95:64];

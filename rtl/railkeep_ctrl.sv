@@ -17,6 +17,7 @@ module railkeep_ctrl (
     output logic [4:0]  trim,
     output logic        cal,
     output logic        zen,
+    output logic        hen,
     output logic        locked,
     output logic [10:0] code
 );
@@ -550,6 +551,7 @@ module railkeep_ctrl (
             trim   <= '0;
             cal    <= 1'b1;
             zen    <= 1'b0;
+            hen    <= 1'b0;
             locked <= 1'b0;
         end else begin
             code   <= code_d;
@@ -558,6 +560,7 @@ module railkeep_ctrl (
             trim   <= trim_d;
             cal    <= cal_d;
             zen    <= locked_d;
+            hen    <= locked_d;
             locked <= locked_d;
         end
 

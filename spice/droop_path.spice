@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
-* droop_path.spice      Zone comparators, comp drivers and comp groups
+* droop_path.spice      Zone comparators, comp and hold drivers, comp groups
 * ------------------------------------------------------------------------------
 
-.subckt droop_path VIN VSS VOUT VH VL VL1 NBIAS ZEN ZH ZL ZL1
+.subckt droop_path VIN VSS VOUT VH VL VL1 NBIAS ZEN HEN ZH ZL ZL1 HOLD
 
 * ------------------------------------------------------------------------------
 * Zone comparators
@@ -58,6 +58,20 @@ xsink2    SINK2   VSINK   VSS  VSS  sg13_lv_nmos w=96u  l=0.5u  ng=16 m=1
 xmirror2  GATE2   GATE2   VIN  VIN  sg13_lv_pmos w=16u  l=0.13u ng=16 m=1
 
 * ------------------------------------------------------------------------------
+* Hold driver, holds the array off on ZH
+* ------------------------------------------------------------------------------
+
+* Same NAND as the comp drivers, then one inverter onto the wire to the
+* array, whose own inverter drives the 80 unit drivers
+xnd3pa    HOLD_N  ZH     VIN   VIN  sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xnd3pb    HOLD_N  HEN    VIN   VIN  sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xnd3na    HOLD_N  ZH     STACK3 VSS sg13_lv_nmos w=3u   l=0.13u ng=2 m=1
+xnd3nb    STACK3  HEN    VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=2 m=1
+
+xinv3p    HOLD    HOLD_N VIN   VIN  sg13_lv_pmos w=6u   l=0.13u ng=3 m=1
+xinv3n    HOLD    HOLD_N VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=3 m=1
+
+* ------------------------------------------------------------------------------
 * Comp groups
 * ------------------------------------------------------------------------------
 
@@ -83,6 +97,8 @@ xwire_gate1  GATE1   VSS cparasitic c=40f
 xwire_gate2  GATE2   VSS cparasitic c=50f
 xwire_nbias  NBIAS   VSS cparasitic c=15f
 xwire_zen    ZEN     VSS cparasitic c=10f
+xwire_hen    HEN     VSS cparasitic c=10f
+xwire_holdn  HOLD_N  VSS cparasitic c=3f
 xwire_vout   VOUT    VSS cparasitic c=15f
 
 .ends droop_path

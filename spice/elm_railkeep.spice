@@ -15,9 +15,9 @@
 
 xladder   VREF VH VT VL VL1 VSS ref_ladder
 xbias     VIN VSS IBIAS ENI NBIAS bias
-xdroop    VIN VSS VOUT VH VL VL1 NBIAS ZEN ZH ZL ZL1 droop_path
+xdroop    VIN VSS VOUT VH VL VL1 NBIAS ZEN HEN ZH ZL ZL1 HOLD droop_path
 xcmp      VIN VSS VOUT VT CAL CMPCLK TRIM_4 TRIM_3 TRIM_2 TRIM_1 TRIM_0 CMP strongarm
-xarray    VIN VSS VOUT
+xarray    VIN VSS VOUT HOLD
 + COARSE_15 COARSE_14 COARSE_13 COARSE_12 COARSE_11 COARSE_10 COARSE_9 COARSE_8
 + COARSE_7 COARSE_6 COARSE_5 COARSE_4 COARSE_3 COARSE_2 COARSE_1 COARSE_0
 + FINE_63 FINE_62 FINE_61 FINE_60 FINE_59 FINE_58 FINE_57 FINE_56
@@ -59,6 +59,8 @@ xwire_cmpclk CMPCLK VSS cparasitic c=15f
 xwire_cmp    CMP    VSS cparasitic c=10f
 xwire_cal    CAL    VSS cparasitic c=10f
 xwire_zen    ZEN    VSS cparasitic c=10f
+xwire_hen    HEN    VSS cparasitic c=10f
+xwire_hold   HOLD   VSS cparasitic c=40f
 xwire_zh     ZH     VSS cparasitic c=5f
 xwire_zl     ZL     VSS cparasitic c=5f
 xwire_zl1    ZL1    VSS cparasitic c=5f
@@ -91,7 +93,7 @@ actrl [d_ptrim4 d_ptrim3 d_ptrim2 d_ptrim1 d_ptrim0 d_pcode10 d_pcode9 d_pcode8
 + d_pcode7 d_pcode6 d_pcode5 d_pcode4 d_pcode3 d_pcode2 d_pcode1 d_pcode0
 + d_preset d_zl1 d_zl d_zh d_cmp d_en d_clk]
 + [d_spare1 d_spare2 d_spare3 d_spare4 d_spare5 d_spare6 d_spare7 d_spare8
-+ d_spare9 d_spare10 d_spare11 d_spare12 d_spare13 d_w18 d_w17 d_w16
++ d_spare9 d_spare10 d_spare11 d_spare12 d_w19 d_w18 d_w17 d_w16
 + d_w15 d_w14 d_w13 d_w12 d_w11 d_w10 d_w9 d_w8
 + d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0
 + d_w63 d_w62 d_w61 d_w60 d_w59 d_w58 d_w57 d_w56
@@ -109,7 +111,7 @@ actrl [d_ptrim4 d_ptrim3 d_ptrim2 d_ptrim1 d_ptrim0 d_pcode10 d_pcode9 d_pcode8
 
 abridge_out [d_w0 d_w1 d_w2 d_w3 d_w4 d_w5 d_w6 d_w7
 + d_w8 d_w9 d_w10 d_w11 d_w12 d_w13 d_w14 d_w15
-+ d_w16 d_w17 d_w18 d_w32 d_w33 d_w34 d_w35 d_w36
++ d_w16 d_w17 d_w18 d_w19 d_w32 d_w33 d_w34 d_w35 d_w36
 + d_w37 d_w38 d_w39 d_w40 d_w41 d_w42 d_w43 d_w44
 + d_w45 d_w46 d_w47 d_w48 d_w49 d_w50 d_w51 d_w52
 + d_w53 d_w54 d_w55 d_w56 d_w57 d_w58 d_w59 d_w60
@@ -122,7 +124,7 @@ abridge_out [d_w0 d_w1 d_w2 d_w3 d_w4 d_w5 d_w6 d_w7
 + d_w109 d_w110 d_w111]
 + [CODE_0 CODE_1 CODE_2 CODE_3 CODE_4 CODE_5 CODE_6 CODE_7
 + CODE_8 CODE_9 CODE_10 TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4
-+ CAL ZEN LOCKED COARSE_0 COARSE_1 COARSE_2 COARSE_3 COARSE_4
++ CAL ZEN LOCKED HEN COARSE_0 COARSE_1 COARSE_2 COARSE_3 COARSE_4
 + COARSE_5 COARSE_6 COARSE_7 COARSE_8 COARSE_9 COARSE_10 COARSE_11 COARSE_12
 + COARSE_13 COARSE_14 COARSE_15 FINE_0 FINE_1 FINE_2 FINE_3 FINE_4
 + FINE_5 FINE_6 FINE_7 FINE_8 FINE_9 FINE_10 FINE_11 FINE_12
