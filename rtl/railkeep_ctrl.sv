@@ -30,9 +30,14 @@ module railkeep_ctrl (
     localparam logic [10:0] CODE_START    = 11'd544;
     localparam logic [8:0]  STEP_START    = 9'd256;
     localparam logic [8:0]  STEP_WARM     = 9'd32;
-    localparam logic [8:0]  STEP_RELOCK   = 9'd4;
     localparam logic [8:0]  STEP_FLOOR    = 9'd8;
-    localparam logic [10:0] MOVE_LIMIT    = 11'd32;
+    localparam logic [5:0]  MOVE_LIMIT    = 6'd32;
+    localparam logic [5:0]  LEAP_FLOOR    = 6'd4;
+    localparam logic [9:0]  APPROACH      = 10'd4;
+    localparam logic [10:0] LADDER_FROM   = 11'd64;
+    localparam logic [6:0]  DWELL_CYCLES  = 7'd8;
+    localparam logic [6:0]  GALLOP_CYCLES = 7'd2;
+    localparam logic [6:0]  BISECT_CYCLES = 7'd4;
     localparam logic [6:0]  BIAS_CYCLES   = 7'd16;
     localparam logic [6:0]  SETTLE_CYCLES = 7'd2;
     localparam logic [6:0]  SLOT_CYCLES   = 7'd18;
@@ -40,15 +45,14 @@ module railkeep_ctrl (
     localparam logic [6:0]  SEARCH_CYCLES = 7'd127;
     localparam logic [2:0]  LOCK_TURNS    = 3'd4;
     localparam logic [6:0]  LOCK_HOLDS    = 7'd16;
-    localparam logic [3:0]  DOWN_BLOCK    = 4'd8;
-    localparam logic [3:0]  SEARCH_BLOCK  = 4'd3;
     localparam logic [4:0]  STRIDE_MAX    = 5'd16;
     localparam logic [10:0] TURN_JUMP     = 11'd16;
     localparam logic [6:0]  PIVOT_HOLDS   = 7'd4;
     localparam logic [1:0]  MOVE_SPACING  = 2'd3;
-    localparam logic [1:0]  RELOCK_WAIT   = 2'd1;
+    localparam logic [1:0]  FLAG_LATENCY  = 2'd3;
 
-    typedef enum logic [1:0] {OFF, CAL, SEARCH, TRACK} state_t;
+    typedef enum logic [2:0] {OFF, CAL, SEARCH, TRACK, RELOCK} state_t;
+    typedef enum logic [1:0] {FLAGS, LADDER, BISECT} phase_t;
 
     // -------------------------------------------------------------------------
     // Reset synchroniser
@@ -69,49 +73,52 @@ module railkeep_ctrl (
 
     // The StrongARM can resolve late near its threshold, so this register is
     // the only one that samples cmp and every decision is taken from it.
-    logic decision;
+    logic decision, decision_last;
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) decision <= 1'b0;
-        else        decision <= cmp;
+        if (!rst_n) begin
+            decision      <= 1'b0;
+            decision_last <= 1'b0;
+        end else begin
+            decision      <= cmp;
+            decision_last <= decision;
+        end
 
     // -------------------------------------------------------------------------
     // Zone flags
     // -------------------------------------------------------------------------
 
-    logic [2:0] zone_in, zone_held, zone_meta, zone_sync, zone_last;
-    logic [2:0] zone_event, zone_clear;
-    logic       zone_low, still_low, still_high;
+    // Each flag sets its latch asynchronously, and the latch is read and
+    // cleared at every clock edge, so a pulse of a few nanoseconds between
+    // two edges is still seen once. A flag still high at the edge stays set.
+    logic [2:0] zone_in, zone_latch, zone_meta, zone_seen, zone_last;
+    logic [2:0] level_meta, zone_level;
 
-    assign zone_in    = {zl1, zl, zh};
-    assign zone_event = zone_sync & zone_last;
-    assign zone_clear = zone_event | {3{~locked}};
-    assign zone_low   = zone_event[1] | zone_event[2];
-    assign still_low  = zone_sync[1] | zone_sync[2];
-    assign still_high = zone_sync[0];
+    assign zone_in = {zl1, zl, zh};
 
-    // A flag shorter than a clock sets its flop asynchronously and stays set
-    // until the synchronised copy has been seen for two cycles.
     for (genvar i = 0; i < 3; i++) begin : g_zone
-        logic flag, held;
+        logic flag;
 
-        assign flag         = zone_in[i];
-        assign zone_held[i] = held;
+        assign flag = zone_in[i];
 
         always_ff @(posedge clk or posedge flag)
-            if (flag)               held <= 1'b1;
-            else if (zone_clear[i]) held <= 1'b0;
+            if (flag) zone_latch[i] <= 1'b1;
+            else      zone_latch[i] <= 1'b0;
     end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            zone_meta <= 3'b000;
-            zone_sync <= 3'b000;
-            zone_last <= 3'b000;
+            zone_meta  <= '0;
+            zone_seen  <= '0;
+            zone_last  <= '0;
+            level_meta <= '0;
+            zone_level <= '0;
         end else begin
-            zone_meta <= zone_held;
-            zone_sync <= zone_meta;
-            zone_last <= zone_sync;
+            zone_meta  <= zone_latch;
+            zone_seen  <= zone_meta;
+            zone_last  <= zone_seen;
+            level_meta <= zone_in;
+            zone_level <= level_meta;
         end
 
     // -------------------------------------------------------------------------
@@ -133,6 +140,22 @@ module railkeep_ctrl (
         for (int j = 0; j < 64; j++) fine_of[j] = units > 7'(j);
     endfunction
 
+    // Code moved by a signed amount, held inside 0 to CODE_MAX
+    function automatic logic [10:0] moved(logic [10:0] from, logic up, logic [8:0] amount);
+        logic [11:0] sum;
+        if (up) begin
+            sum = {1'b0, from} + {3'b000, amount};
+            return sum > {1'b0, CODE_MAX} ? CODE_MAX : 11'(sum);
+        end
+        return {2'b00, amount} > from ? '0 : from - {2'b00, amount};
+    endfunction
+
+    // One cycle's move towards a code, no larger than the move limit
+    function automatic logic [10:0] toward(logic [10:0] from, logic [10:0] aim);
+        if (aim > from) return aim - from > 11'(MOVE_LIMIT) ? from + 11'(MOVE_LIMIT) : aim;
+        return from - aim > 11'(MOVE_LIMIT) ? from - 11'(MOVE_LIMIT) : aim;
+    endfunction
+
     // -------------------------------------------------------------------------
     // State registers
     // -------------------------------------------------------------------------
@@ -151,7 +174,6 @@ module railkeep_ctrl (
     logic        high_first, high_first_d;
     logic        primed,     primed_d;
     logic [2:0]  turns,      turns_d;
-    logic [3:0]  block,      block_d;
     logic        pinned,     pinned_d;
     logic [3:0]  pin_count,  pin_count_d;
     logic [10:0] bracket,    bracket_d;
@@ -159,12 +181,22 @@ module railkeep_ctrl (
     logic [10:0] level_last, level_older;
     logic [1:0]  quiet,      quiet_d;
     logic        warm,       warm_d;
+    logic        armed,      armed_d;
     logic [10:0] pivot,      pivot_d;
     logic [4:0]  stride,     stride_d;
     logic [1:0]  streak,     streak_d;
-    logic        growing,    growing_d;
     logic        kicked,     kicked_d;
-    logic        from_low,   from_low_d;
+    logic        rising,     rising_d;
+    logic [5:0]  leap,       leap_d;
+    logic [3:0][5:0] blind, blind_d;
+    logic        cleared,    cleared_d;
+    phase_t      phase,      phase_d;
+    logic [9:0]  offset,     offset_d;
+    logic [9:0]  floor_at,   floor_at_d;
+    logic [9:0]  ceiling,    ceiling_d;
+    logic [10:0] target,     target_d;
+    logic [1:0]  nudge,      nudge_d;
+    logic [1:0]  blank,      blank_d;
 
     logic [10:0] code_d;
     logic [4:0]  trim_d;
@@ -172,65 +204,83 @@ module railkeep_ctrl (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state      <= OFF;
-            count      <= '0;
-            slot       <= '0;
-            votes      <= '0;
-            cal_sign   <= 1'b0;
-            cal_mag    <= '0;
-            level      <= '0;
-            step       <= '0;
-            last_up    <= 1'b0;
-            last_valid <= 1'b0;
-            upper      <= 1'b0;
-            high_first <= 1'b0;
-            primed     <= 1'b0;
-            turns      <= '0;
-            block      <= '0;
-            pinned     <= 1'b0;
-            pin_count  <= '0;
-            quiet      <= '0;
-            warm       <= 1'b0;
-            pivot      <= '0;
-            stride     <= 5'd1;
-            streak     <= '0;
-            growing    <= 1'b0;
-            kicked     <= 1'b0;
-            from_low   <= 1'b0;
-            bracket    <= '0;
-            bracketed  <= 1'b0;
-            level_last <= '0;
+            state       <= OFF;
+            count       <= '0;
+            slot        <= '0;
+            votes       <= '0;
+            cal_sign    <= 1'b0;
+            cal_mag     <= '0;
+            level       <= '0;
+            step        <= '0;
+            last_up     <= 1'b0;
+            last_valid  <= 1'b0;
+            upper       <= 1'b0;
+            high_first  <= 1'b0;
+            primed      <= 1'b0;
+            turns       <= '0;
+            pinned      <= 1'b0;
+            pin_count   <= '0;
+            bracket     <= '0;
+            bracketed   <= 1'b0;
+            level_last  <= '0;
             level_older <= '0;
+            quiet       <= '0;
+            warm        <= 1'b0;
+            armed       <= 1'b0;
+            pivot       <= '0;
+            stride      <= 5'd1;
+            streak      <= '0;
+            kicked      <= 1'b0;
+            rising      <= 1'b0;
+            leap        <= 6'd1;
+            blind       <= '0;
+            blank       <= '0;
+            cleared     <= 1'b0;
+            phase       <= FLAGS;
+            offset      <= '0;
+            floor_at    <= '0;
+            ceiling     <= '0;
+            target      <= '0;
+            nudge       <= '0;
         end else begin
-            state      <= state_d;
-            count      <= count_d;
-            slot       <= slot_d;
-            votes      <= votes_d;
-            cal_sign   <= cal_sign_d;
-            cal_mag    <= cal_mag_d;
-            level      <= level_d;
-            step       <= step_d;
-            last_up    <= last_up_d;
-            last_valid <= last_valid_d;
-            upper      <= upper_d;
-            high_first <= high_first_d;
-            primed     <= primed_d;
-            turns      <= turns_d;
-            block      <= block_d;
-            pinned     <= pinned_d;
-            pin_count  <= pin_count_d;
-            quiet      <= quiet_d;
-            warm       <= warm_d;
-            pivot      <= pivot_d;
-            stride     <= stride_d;
-            streak     <= streak_d;
-            growing    <= growing_d;
-            kicked     <= kicked_d;
-            from_low   <= from_low_d;
-            bracket    <= bracket_d;
-            bracketed  <= bracketed_d;
-            level_last <= level;
+            state       <= state_d;
+            count       <= count_d;
+            slot        <= slot_d;
+            votes       <= votes_d;
+            cal_sign    <= cal_sign_d;
+            cal_mag     <= cal_mag_d;
+            level       <= level_d;
+            step        <= step_d;
+            last_up     <= last_up_d;
+            last_valid  <= last_valid_d;
+            upper       <= upper_d;
+            high_first  <= high_first_d;
+            primed      <= primed_d;
+            turns       <= turns_d;
+            pinned      <= pinned_d;
+            pin_count   <= pin_count_d;
+            bracket     <= bracket_d;
+            bracketed   <= bracketed_d;
+            level_last  <= level;
             level_older <= level_last;
+            quiet       <= quiet_d;
+            warm        <= warm_d;
+            armed       <= armed_d;
+            pivot       <= pivot_d;
+            stride      <= stride_d;
+            streak      <= streak_d;
+            kicked      <= kicked_d;
+            rising      <= rising_d;
+            leap        <= leap_d;
+            blind       <= blind_d;
+            blank       <= blank_d;
+            cleared     <= cleared_d;
+            phase       <= phase_d;
+            offset      <= offset_d;
+            floor_at    <= floor_at_d;
+            ceiling     <= ceiling_d;
+            target      <= target_d;
+            nudge       <= nudge_d;
         end
 
     // -------------------------------------------------------------------------
@@ -239,14 +289,16 @@ module railkeep_ctrl (
 
     logic signed [5:0] trim_value, trim_plus, trim_minus;
     logic [4:0]        votes_total;
-    logic              majority, move_up, move_down, turn, blocked, down_allowed;
+    logic              majority, move_up, move_down, turn, blocked;
     logic [8:0]        step_use;
-    logic [11:0]       level_sum;
-    logic [10:0]       level_top, origin;
-    logic [11:0]       midpoint;
+    logic [10:0]       origin, centre;
+    logic              crossed, finish;
+    logic [9:0]        middle;
+    logic [11:0]       midpoint, reach;
     logic [3:0]        trial_bit;
-    logic [10:0]       centre;
-    logic [11:0]       reach;
+    logic              low_seen, high_seen, low_event, high_event;
+    logic              ahead, behind, deep, nudged;
+    logic [7:0]        undo;
 
     always_comb begin
         trim_value = cal_sign ? -$signed({2'b00, cal_mag}) : $signed({2'b00, cal_mag});
@@ -273,12 +325,22 @@ module railkeep_ctrl (
         bracketed_d  = bracketed;
         quiet_d      = quiet;
         warm_d       = warm;
+        armed_d      = armed;
         pivot_d      = pivot;
         stride_d     = stride;
         streak_d     = streak;
-        growing_d    = growing;
         kicked_d     = kicked;
-        from_low_d   = from_low;
+        rising_d     = rising;
+        leap_d       = leap;
+        blind_d      = blind;
+        cleared_d    = cleared;
+        phase_d      = phase;
+        offset_d     = offset;
+        floor_at_d   = floor_at;
+        ceiling_d    = ceiling;
+        target_d     = target;
+        nudge_d      = nudge;
+        blank_d      = blank == '0 ? blank : blank - 2'd1;
         code_d       = code;
         trim_d       = trim;
         cal_d        = cal;
@@ -292,18 +354,33 @@ module railkeep_ctrl (
         turn        = 1'b0;
         blocked     = 1'b0;
         step_use    = step;
-        level_sum   = {1'b0, level} + {3'b000, step_use};
-        level_top   = 11'(level_sum);
         midpoint    = ({1'b0, bracket} + {1'b0, level_older}) >> 1;
         origin      = level;
         centre      = level;
         reach       = {1'b0, level};
+        crossed     = 1'b0;
+        finish      = 1'b0;
+        middle      = '0;
+        undo        = '0;
+        nudged      = 1'b0;
 
-        // Downward block, in 20 MHz updates in TRACK and clock cycles in SEARCH
-        block_d = block;
-        if (locked && zone_low) block_d = state == SEARCH ? SEARCH_BLOCK : DOWN_BLOCK;
-        else if (block != 4'd0 && (upper || state == SEARCH)) block_d = block - 4'd1;
-        down_allowed = block == 4'd0;
+        // Zone reads, ignored until the groups are armed and for the flag
+        // latency after a landing, whose flags describe the code before it.
+        // Within a re-lock only the flag it moves away from is held off.
+        low_seen   = armed && (blank == '0 || (state == RELOCK && !rising)) && (zone_seen[1] | zone_seen[2]);
+        high_seen  = armed && (blank == '0 || (state == RELOCK && rising)) && zone_seen[0];
+        low_event  = low_seen  && (zone_last[1] | zone_last[2]);
+        high_event = high_seen && zone_last[0];
+
+        // In a re-lock, the flag on the side the code moves away from is
+        // ahead, the other one behind. A group firing into VOUT can carry it
+        // past VH, while HOLD alone never reaches VL, so a high flag read
+        // with or just after a low one still means the array is short. Below VL1 group 1
+        // alone is short, and above VH at the edge HOLD has not brought VOUT
+        // back.
+        ahead  = rising ? low_seen : high_seen;
+        behind = rising ? high_seen && !(zone_seen[1] | zone_seen[2] | zone_last[1] | zone_last[2]) : low_seen;
+        deep   = rising ? zone_seen[2] | zone_level[1] | zone_level[2] : zone_level[0];
 
         case (state)
 
@@ -322,7 +399,9 @@ module railkeep_ctrl (
                     cal_mag_d  = '0;
                     state_d    = CAL;
 
-                    // A stored code above full scale is taken as full scale
+                    // A stored code above full scale is taken as full scale.
+                    // The groups and HOLD arm at once, so a stored code for
+                    // another load is caught by them and re-locked.
                     if (warm) begin
                         state_d      = SEARCH;
                         {cal_sign_d, cal_mag_d} = preset_trim;
@@ -332,6 +411,7 @@ module railkeep_ctrl (
                         pinned_d     = 1'b0;
                         bracket_d    = level_d;
                         bracketed_d  = 1'b1;
+                        armed_d      = 1'b1;
                         code_d       = level_d;
                         trim_d       = preset_trim;
                         cal_d        = 1'b0;
@@ -362,16 +442,10 @@ module railkeep_ctrl (
                 end
             end
 
-            // Halving search, first cycle skipped for the stale decision.
-            // While a low-side flag is recent the comp groups lift VOUT past
-            // VT, so down moves are skipped there and do not count as turns.
+            // Halving search, first cycle skipped for the stale decision
             SEARCH: begin
                 count_d = count + 7'd1;
-                // A re-lock raised by a low-side flag goes back to TRACK at
-                // the one-unit step. The comp groups held VOUT near VL until
-                // N reached the balance code, and with a large unit the last
-                // halvings only hunt around it.
-                if (step == '0 || count == SEARCH_CYCLES || (locked && from_low && !growing && step == 9'd1)) begin
+                if (step == '0 || count == SEARCH_CYCLES) begin
                     state_d      = TRACK;
                     count_d      = '0;
                     turns_d      = '0;
@@ -384,12 +458,7 @@ module railkeep_ctrl (
                     upper_d      = 1'b1;
                     code_d       = level;
                     trim_d       = to_sign_magnitude(trim_plus < 0, trim_plus);
-                end else if (locked && quiet != RELOCK_WAIT && !(growing && step >= 9'd16)) begin
-                    // A re-lock with a small step waits a cycle after each
-                    // move, because the decision it would use predates it
-                    quiet_d = quiet + 2'd1;
-                end else if (count != '0 && (down_allowed || !decision)) begin
-                    quiet_d  = '0;
+                end else if (count != '0) begin
                     move_up  = ~decision;
                     turn     = last_valid && (move_up != last_up);
                     // The middle of a bracket is close to the balance code,
@@ -405,21 +474,10 @@ module railkeep_ctrl (
                     if (turn && bracketed) begin
                         level_d = 11'(midpoint);
                     end else if (step_use != '0) begin
-                        if (move_up) begin
-                            level_sum = {1'b0, origin} + {3'b000, step_use};
-                            level_top = 11'(level_sum);
-                            blocked   = level_sum > {1'b0, CODE_MAX};
-                            level_d   = blocked ? CODE_MAX : level_top;
-                        end else begin
-                            blocked = {2'b00, step_use} > origin;
-                            level_d = blocked ? '0 : origin - {2'b00, step_use};
-                        end
+                        blocked = move_up ? {1'b0, origin} + {3'b000, step_use} > {1'b0, CODE_MAX}
+                                          : {2'b00, step_use} > origin;
+                        level_d = moved(origin, move_up, step_use);
                     end
-                    // After lock no move may exceed the move limit
-                    if (locked && level_d > level && level_d - level > MOVE_LIMIT)
-                        level_d = level + MOVE_LIMIT;
-                    if (locked && level > level_d && level - level_d > MOVE_LIMIT)
-                        level_d = level - MOVE_LIMIT;
                     if (turn) begin
                         bracket_d   = level_d;
                         bracketed_d = 1'b1;
@@ -428,30 +486,29 @@ module railkeep_ctrl (
 
                     // Halve once per run of blocked moves, so the step is not
                     // used up while VOUT still slews back from a rail.
-                    step_d       = blocked && !(pinned && !turn) ? step_use >> 1 : step_use;
+                    step_d = blocked && !(pinned && !turn) ? step_use >> 1 : step_use;
 
                     // Pinned at zero, VOUT falls only as fast as a light load
                     // discharges it, so a long pin means a small balance code
                     // and the step halves every 16 blocked moves down to a floor.
                     pin_count_d = blocked && pinned && !move_up ? pin_count + 4'd1 : '0;
-                    if (pin_count == 4'd15 && step_use > (locked ? STEP_RELOCK : STEP_FLOOR)) step_d = step_use >> 1;
-
-                    // A re-lock starts small, and doubles its step up to the
-                    // move limit while the zone flag on the side it moves
-                    // away from is still set, until the first turn. The
-                    // latched pulse that started the re-lock takes four cycles
-                    // to leave the synchroniser, so growth waits for them.
-                    if (turn || blocked) growing_d = 1'b0;
-                    else if (growing && count > 7'd4 && step_use < 9'(MOVE_LIMIT) && (move_up ? still_low : still_high))
-                        step_d = step_use << 1;
-                    // A re-lock ends on a down move, so TRACK starts with VOUT
-                    // at or above VT rather than falling away below it
-                    if (locked && move_up && step_d == '0) step_d = 9'd1;
+                    if (pin_count == 4'd15 && step_use > STEP_FLOOR) step_d = step_use >> 1;
 
                     pinned_d     = blocked;
                     last_up_d    = move_up;
                     last_valid_d = 1'b1;
                     code_d       = level_d;
+                end
+                if (low_event || high_event) begin
+                    state_d  = RELOCK;
+                    rising_d = low_event;
+                    leap_d   = 6'd1;
+                    blind_d  = '0;
+                    cleared_d = 1'b0;
+                    phase_d   = FLAGS;
+                    nudge_d   = '0;
+                    level_d  = level;
+                    code_d   = level;
                 end
             end
 
@@ -466,9 +523,21 @@ module railkeep_ctrl (
                 // and its stride doubles every four moves one way. At a change
                 // of direction N goes to the middle of its excursion, where
                 // the charge balances, and rounds towards its last value.
+                // A zone flag read once is a sure decision, because a group
+                // or HOLD pulse can carry VOUT across VT and mislead the
+                // comparator. It moves N at the next update without waiting.
+                if (low_seen)  nudge_d[0] = 1'b1;
+                if (high_seen) nudge_d[1] = 1'b1;
+
                 if (upper && primed) begin
                     move_up   = !high_first && !decision;
-                    move_down = high_first && decision && down_allowed;
+                    move_down = high_first && decision;
+                    if (nudge_d == 2'b01 || nudge_d == 2'b10) begin
+                        nudged    = 1'b1;
+                        move_up   = nudge_d[0];
+                        move_down = nudge_d[1];
+                    end
+                    nudge_d   = '0;
                     turn      = (move_up || move_down) && last_valid && last_up != move_up;
                     centre    = 11'(({1'b0, pivot} + {1'b0, level} + {11'd0, level > pivot}) >> 1);
                     if (quiet != MOVE_SPACING) quiet_d = quiet + 2'd1;
@@ -481,11 +550,9 @@ module railkeep_ctrl (
                         stride_d = 5'd1;
                         streak_d = '0;
                         quiet_d  = '0;
-                    end else if ((move_up || move_down) && quiet == MOVE_SPACING) begin
+                    end else if ((move_up || move_down) && (quiet == MOVE_SPACING || nudged)) begin
                         quiet_d = '0;
-                        reach   = {1'b0, level} + {7'd0, stride};
-                        if (move_up)   level_d = reach > {1'b0, CODE_MAX} ? CODE_MAX : 11'(reach);
-                        if (move_down) level_d = level > 11'(stride) ? level - 11'(stride) : '0;
+                        level_d = moved(level, move_up, 9'(stride));
                         streak_d = streak + 2'd1;
                         if (streak == 2'd3 && stride != STRIDE_MAX) stride_d = stride << 1;
                     end else if (!move_up && !move_down) begin
@@ -515,23 +582,139 @@ module railkeep_ctrl (
                     end else if (count != LOCK_HOLDS) begin
                         count_d = count + 7'd1;
                     end
-                    if (turns_d == LOCK_TURNS || count_d == LOCK_HOLDS) locked_d = 1'b1;
+                    if (turns_d == LOCK_TURNS || count_d == LOCK_HOLDS) begin
+                        locked_d = 1'b1;
+                        armed_d  = 1'b1;
+                    end
                 end
 
-                if (locked && |zone_event) begin
-                    state_d      = SEARCH;
+                if (low_event || high_event) begin
+                    state_d  = RELOCK;
+                    rising_d = low_event;
+                    leap_d   = 6'd1;
+                    blind_d  = '0;
+                    cleared_d = 1'b0;
+                    phase_d   = FLAGS;
+                    nudge_d   = '0;
+                    level_d  = level;
+                    code_d   = level;
+                    trim_d   = {cal_sign, cal_mag};
+                end
+            end
+
+            // Re-lock on the latched flags. The code moves away from the flag
+            // every cycle it is seen, and the move doubles while VOUT is
+            // still past the outer zone edge, so the groups or HOLD cannot
+            // hold it, and halves otherwise. Balance is passed when the flag
+            // reads clear twice. The two moves before the first clear read
+            // were made on stale flags, so the landing takes them back with
+            // the one before, which crossed balance, and lands just short.
+            //
+            // VOUT still sits at the zone edge after the landing. The code
+            // then climbs a ladder of offsets past the landing, 4 and 8 units
+            // for long enough that a current-source array carries VOUT to VT,
+            // then doubling every other cycle, because an array in triode
+            // (low VIN) needs tens of units more at VT than at the zone edge.
+            // A flip of the StrongARM on a rung puts the balance between it
+            // and the rung below: a small bracket is left to TRACK, a large
+            // one is bisected first. A flag seen again on a low rung means
+            // the landing is short, and the flags take over again.
+            //
+            // The opposite flag means the code passed balance on stale
+            // flags: the moves since are taken back and the re-lock turns.
+            RELOCK: begin
+                blind_d = {blind[2:0], 6'd0};
+                count_d = count + 7'd1;
+
+                // A group or HOLD pulse carries VOUT across VT for a while,
+                // and its flag arrives a cycle after the decision, so a
+                // crossing needs two decisions with no flag read with them.
+                crossed = (rising ? decision && decision_last : !decision && !decision_last)
+                          && !(rising ? zone_seen[1] | zone_seen[2] | zone_last[1] | zone_last[2]
+                                      : zone_seen[0] | zone_last[0]);
+
+                if (behind) begin
+                    undo      = 8'(blind[0]) + 8'(blind[1]) + 8'(blind[2]);
+                    level_d   = toward(level, moved(level, !rising, 9'(undo)));
+                    rising_d  = !rising;
+                    phase_d   = FLAGS;
+                    leap_d    = 6'd1;
+                    cleared_d = 1'b0;
+                    blind_d   = '0;
+                end else if (phase == FLAGS) begin
+                    if (ahead) begin
+                        level_d    = moved(level, rising, 9'(leap));
+                        blind_d[0] = 6'(rising ? level_d - level : level - level_d);
+                        cleared_d  = 1'b0;
+                        if (deep)                    leap_d = leap == MOVE_LIMIT ? leap : leap << 1;
+                        else if (leap > LEAP_FLOOR) leap_d = leap >> 1;
+                    end else if (!cleared) begin
+                        cleared_d = 1'b1;
+                        leap_d    = 6'd1;
+                    end else begin
+                        undo     = 8'(blind[1]) + 8'(blind[2]) + 8'(blind[3]);
+                        target_d = moved(level, !rising, 9'(undo));
+                        phase_d  = LADDER;
+                        offset_d = APPROACH;
+                        count_d  = '0;
+                        blank_d  = FLAG_LATENCY;
+                        level_d  = toward(level, moved(target_d, rising, 9'(APPROACH)));
+
+                        // At light load a rung is a large part of the load,
+                        // and TRACK alone carries VOUT from the zone edge
+                        if (target_d < LADDER_FROM) begin
+                            level_d = toward(level, target_d);
+                            finish  = 1'b1;
+                        end
+                    end
+                end else begin
+                    if (phase == LADDER) begin
+                        if (ahead && offset <= 10'd8) begin
+                            phase_d   = FLAGS;
+                            leap_d    = LEAP_FLOOR;
+                            cleared_d = 1'b0;
+                        end else if (count >= (offset <= 10'd8 ? DWELL_CYCLES : GALLOP_CYCLES)) begin
+                            count_d = '0;
+                            if (crossed && offset <= 10'd16) begin
+                                finish   = 1'b1;
+                                offset_d = (offset >> 1) + (offset >> 2);
+                            end else if (crossed) begin
+                                phase_d    = BISECT;
+                                floor_at_d = offset >> 2;
+                                ceiling_d  = offset;
+                                offset_d   = (offset >> 2) + (offset >> 1);
+                            end else if (offset[9] == 1'b0) begin
+                                offset_d = offset << 1;
+                            end
+                        end
+                    end else if (count == BISECT_CYCLES) begin
+                        count_d = '0;
+                        if (crossed) ceiling_d  = offset;
+                        else         floor_at_d = offset;
+                        middle   = ((crossed ? floor_at : offset) + (crossed ? offset : ceiling)) >> 1;
+                        offset_d = middle;
+                        if ((crossed ? offset - floor_at : ceiling - offset) <= 10'd2) finish = 1'b1;
+                    end
+                    if (phase_d != FLAGS)
+                        level_d = toward(level, moved(target, rising, 9'(offset_d > 10'd511 ? 10'd511 : offset_d)));
+                end
+                code_d = level_d;
+
+                if (finish) begin
+                    blank_d      = FLAG_LATENCY;
+                    state_d      = TRACK;
+                    phase_d      = FLAGS;
                     count_d      = '0;
-                    step_d       = STEP_RELOCK;
-                    growing_d    = 1'b1;
-                    from_low_d   = zone_low;
-                    quiet_d      = RELOCK_WAIT;
-                    level_d      = level;
                     last_valid_d = 1'b0;
-                    pinned_d     = 1'b0;
-                    bracket_d    = level;
-                    bracketed_d  = 1'b1;
-                    code_d       = level;
-                    trim_d       = {cal_sign, cal_mag};
+                    primed_d     = 1'b0;
+                    quiet_d      = MOVE_SPACING;
+                    pivot_d      = level_d;
+                    stride_d     = 5'd1;
+                    streak_d     = '0;
+                    kicked_d     = 1'b0;
+                    nudge_d      = '0;
+                    upper_d      = 1'b1;
+                    trim_d       = to_sign_magnitude(trim_plus < 0, trim_plus);
                 end
             end
 
@@ -543,6 +726,9 @@ module railkeep_ctrl (
     // Registered outputs
     // -------------------------------------------------------------------------
 
+    // HOLD and the comp groups arm at lock, or at once on a warm start. HOLD
+    // in the start-up search cycles VOUT across VT at heavy load, so the
+    // comparator reads lows above balance and the search ends high.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             code   <= '0;
@@ -559,8 +745,8 @@ module railkeep_ctrl (
             fine   <= fine_of(code_d[10], code_d[6:0]);
             trim   <= trim_d;
             cal    <= cal_d;
-            zen    <= locked_d;
-            hen    <= locked_d;
+            zen    <= armed_d;
+            hen    <= armed_d;
             locked <= locked_d;
         end
 

@@ -16,6 +16,9 @@ module railkeep_bench;
     localparam real EVENT_TIME    = 10500.0;   // ns after en
     localparam real WINDOW        = 3000.0;    // ns, late window
     localparam real RELOCK_TIME   = 3000.0;    // ns, step to regulated window
+    localparam real RECOVERY_MAX  = 1500.0;    // ns, step to the last exit from the band
+    localparam real PEAK_STEP     = 40.0e-3;   // VH, after a load step up
+    localparam real PEAK_RELEASE  = 90.0e-3;   // on every HOLD cycle of a release
     localparam real REGULATED     = 1000.0;    // ns, regulated window
     localparam real BAND          = 15.0e-3;
     localparam real RIPPLE_MAX    = 30.0e-3;
@@ -44,7 +47,7 @@ module railkeep_bench;
     logic [15:0] coarse;
     logic [63:0] fine;
     logic [4:0]  trim;
-    logic        cal, zen, locked;
+    logic        cal, zen, hen, locked;
     logic [10:0] code;
 
     always #(CLOCK_PERIOD / 2.0) clk = ~clk;
@@ -65,6 +68,7 @@ module railkeep_bench;
         .trim        (trim),
         .cal         (cal),
         .zen         (zen),
+        .hen         (hen),
         .locked      (locked),
         .code        (code)
     );
@@ -76,6 +80,7 @@ module railkeep_bench;
         .trim   (trim),
         .cal    (cal),
         .zen    (zen),
+        .hen    (hen),
         .cmp    (cmp),
         .zh     (plant_zh),
         .zl     (plant_zl),
@@ -95,11 +100,11 @@ module railkeep_bench;
     logic [10:0] last_code;
 
     function automatic integer unknown_count();
-        logic [114:0] outputs;
+        logic [115:0] outputs;
         integer       total;
-        outputs = {coarse, fine, trim, cal, zen, locked, code};
+        outputs = {coarse, fine, trim, cal, zen, hen, locked, code};
         total = 0;
-        for (int i = 0; i < 115; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) total++;
+        for (int i = 0; i < 116; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) total++;
         return total;
     endfunction
 
@@ -119,8 +124,9 @@ module railkeep_bench;
     integer trace_file = 0;
 
     always @(negedge clk) if (measuring && trace_file != 0)
-        $fdisplay(trace_file, "%0.1f %0d %0d %0d %0d %0.4f %b%b%b %b", ($realtime - start_time) / 1000.0,
-                  dut.state, locked, code, dut.level, plant.vout, plant_zh, plant_zl, plant_zl1, cmp);
+        $fdisplay(trace_file, "%0.3f %0d %0d %0d %0d %0.4f %b%b%b %b %b%b %b", ($realtime - start_time) / 1000.0,
+                  dut.state, locked, code, dut.level, plant.vout, plant_zh, plant_zl, plant_zl1, cmp,
+                  dut.zone_seen, dut.zone_level, dut.decision);
 
     always @(negedge clk) if (measuring) begin
         unknown_bits = unknown_bits + unknown_count();
@@ -222,7 +228,7 @@ module railkeep_bench;
         real    last_outside, window_min, window_max, window_sum, quiet_start, mean, ripple;
         real    edge_times [0:EDGES_MAX-1];
         integer window_samples, edges, zone_events, steps, unregulated;
-        real    trim_residual, worst_error;
+        real    trim_residual, worst_error, peak_after, last_exit;
         logic   zone_any, zone_before;
         bit     injected, flag_on, pass;
         string  injected_in, reason, tail;
@@ -254,6 +260,8 @@ module railkeep_bench;
         edges          = 0;
         unregulated    = 0;
         worst_error    = 0.0;
+        peak_after     = -1.0;
+        last_exit      = 0.0;
         zone_before    = 1'b0;
         injected       = 0; flag_on = 0; injected_in = "-";
         flag_start     = 0.0;
@@ -301,6 +309,12 @@ module railkeep_bench;
                 if (error > worst_error || -error > worst_error) worst_error = error > 0.0 ? error : -error;
             end
 
+            // Peak and recovery after the load step
+            if (event_kind == STEP && now >= EVENT_TIME) begin
+                if (error > peak_after) peak_after = error;
+                if (error > BAND || error < -BAND) last_exit = now - EVENT_TIME;
+            end
+
             // Late window
             if (now >= window_start) begin
                 if (plant.vout < window_min) window_min = plant.vout;
@@ -343,6 +357,9 @@ module railkeep_bench;
         if (decode_errors != 0)                     note(pass, reason, "decode");
         if (max_move > MOVE_MAX)                    note(pass, reason, "move");
         if (unregulated != 0)                       note(pass, reason, "regulated");
+        if (event_kind == STEP && peak_after > (load_after > load_before ? PEAK_STEP : PEAK_RELEASE))
+                                                    note(pass, reason, "peak");
+        if (event_kind == STEP && last_exit > RECOVERY_MAX) note(pass, reason, "recovery");
         if (event_kind == FLAG && injected_in != place_name(place))
                                                     note(pass, reason, "place");
         if (preset === 1'b1 && entry_time[1] >= 0.0) note(pass, reason, "cal_entered");
@@ -354,10 +371,11 @@ module railkeep_bench;
             failures++;
             tail = {" reason=", reason};
         end
-        $display("CASE %0s %0s lock_us=%0.3f settle_us=%0.3f mean_mv=%0.2f ripple_mv=%0.2f zone_events=%0d trim=%0d trim_target=%0.2f unknowns=%0d decode_errors=%0d max_move=%0d worst_mv=%0.1f injected=%0s lock_by=%0s%0s",
+        $display("CASE %0s %0s lock_us=%0.3f settle_us=%0.3f mean_mv=%0.2f ripple_mv=%0.2f zone_events=%0d trim=%0d trim_target=%0.2f unknowns=%0d decode_errors=%0d max_move=%0d worst_mv=%0.1f peak_mv=%0.1f recovery_us=%0.3f injected=%0s lock_by=%0s%0s",
                  name, pass ? "PASS" : "FAIL", lock_time / 1000.0, last_outside / 1000.0,
                  mean * 1000.0, ripple * 1000.0, zone_events, cal_trim, -offset_mv / 3.0,
-                 unknown_bits, decode_errors, max_move, worst_error * 1000.0, injected_in, lock_by, tail);
+                 unknown_bits, decode_errors, max_move, worst_error * 1000.0, peak_after * 1000.0,
+                 last_exit / 1000.0, injected_in, lock_by, tail);
     endtask
 
     // -------------------------------------------------------------------------
@@ -369,6 +387,7 @@ module railkeep_bench;
     real    units   [0:3] = '{3.0e-6, 6.0e-6, 12.0e-6, 25.0e-6};
     real    offsets [0:8] = '{20.0, -20.0, 0.0, 11.0, -14.0, 7.0, -5.0, 17.0, -19.0};
     string  flags   [0:3] = '{"zh", "zl", "zl1", "zl_short"};
+    real    relock_units [0:1] = '{3.5e-6, 23.0e-6};
 
     task automatic maybe(output bit run);
         run = index >= first_case && index <= last_case;
@@ -467,6 +486,28 @@ module railkeep_bench;
                 run_case(e == 0 ? "step_typical_26uA_0.4_to_3mA" : "release_typical_26uA_3_to_0.1mA",
                          e == 0 ? 0.4e-3 : 3.0e-3, e == 0 ? 3.0e-3 : 0.1e-3, STEP, 0, 0, offsets[e + 3]);
             end
+        end
+
+        // Re-lock at the two ends of the unit current, with the flag latency
+        // of the synchronisers: the step, the release and a step that
+        // leaves group 1 pulsing
+        foreach (relock_units[u]) for (int e = 0; e < 3; e++) begin
+            maybe(run);
+            if (run) begin
+                set_corner(u == 0 ? "slow" : "typical");
+                plant.unit_nominal = relock_units[u];
+                run_case($sformatf("relock_%0s_%0.1fuA_%0s", u == 0 ? "slow" : "typical", relock_units[u] * 1.0e6,
+                                   e == 0 ? "0.4_to_3mA" : e == 1 ? "3_to_0.1mA" : "0.4_to_1.2mA"),
+                         e == 1 ? 3.0e-3 : 0.4e-3, e == 0 ? 3.0e-3 : e == 1 ? 0.1e-3 : 1.2e-3,
+                         STEP, 0, 0, offsets[(u + e + 5) % 9]);
+            end
+        end
+
+        // Group 1 pulsing at fast on a 0.8 mA step
+        maybe(run);
+        if (run) begin
+            set_corner("fast");
+            run_case("pulsing_fast_0.4_to_1.2mA", 0.4e-3, 1.2e-3, STEP, 0, 0, offsets[6]);
         end
 
         $display("BENCH cases=%0d failures=%0d", cases, failures);

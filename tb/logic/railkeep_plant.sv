@@ -11,6 +11,7 @@ module railkeep_plant (
     input  logic [4:0]  trim,
     input  logic        cal,
     input  logic        zen,
+    input  logic        hen,
     output logic        cmp,
     output logic        zh,
     output logic        zl,
@@ -46,6 +47,7 @@ module railkeep_plant (
     real    group2_nominal = 5.62e-3;
     real    zone_delay     = 2.6;           // ns, crossing to driver input
     real    driver_delay   = 0.36;          // ns
+    real    hold_delay     = 0.60;          // ns, hold driver and array drivers
     real    hysteresis     = 8.0e-3;
     real    load           = 0.4e-3;
     real    offset         = 0.0;
@@ -73,7 +75,7 @@ module railkeep_plant (
     integer units;
     real    current;
     logic   zh_raw = 1'b0, zl_raw = 1'b0, zl1_raw = 1'b0;
-    logic   group1 = 1'b0, group2 = 1'b0;
+    logic   group1 = 1'b0, group2 = 1'b0, holding = 1'b0;
 
     initial begin
         zh  = 1'b0;
@@ -86,11 +88,12 @@ module railkeep_plant (
 
     task automatic reset_state();
         vout = 0.0;
+        holding = 1'b0;
     endtask
 
     initial forever begin
         #(TIME_STEP);
-        current = units * scaled(unit_nominal, VT);
+        current = holding === 1'b1 ? 0.0 : units * scaled(unit_nominal, VT);
         if (group1 === 1'b1) current = current + scaled(group1_nominal, GROUP_VOUT);
         if (group2 === 1'b1) current = current + scaled(group2_nominal, GROUP_VOUT);
         if (vout > 0.0) current = current - load;
@@ -111,6 +114,9 @@ module railkeep_plant (
     // The comp groups see the flags through their drivers
     always @(zl or zen)  group1 <= #(driver_delay) zen === 1'b1 && zl === 1'b1;
     always @(zl1 or zen) group2 <= #(driver_delay) zen === 1'b1 && zl1 === 1'b1;
+
+    // HOLD turns every unit off while ZH is high
+    always @(zh or hen)  holding <= #(hold_delay) hen === 1'b1 && zh === 1'b1;
 
     // -------------------------------------------------------------------------
     // StrongARM, decides on the falling edge

@@ -7,7 +7,7 @@
 module railkeep_reset;
 
     localparam real CLOCK_PERIOD  = 25.0;      // ns
-    localparam int  OUTPUT_BITS   = 115;
+    localparam int  OUTPUT_BITS   = 116;
     localparam int  HELD_CYCLES   = 8;
     localparam int  RELEASE_CYCLES = 64;
 
@@ -16,7 +16,7 @@ module railkeep_reset;
     logic [15:0] coarse;
     logic [63:0] fine;
     logic [4:0]  trim;
-    logic        cal, zen, locked;
+    logic        cal, zen, hen, locked;
     logic [10:0] code;
 
     always #(CLOCK_PERIOD / 2.0) clk = ~clk;
@@ -36,6 +36,7 @@ module railkeep_reset;
         .trim        (trim),
         .cal         (cal),
         .zen         (zen),
+        .hen         (hen),
         .locked      (locked),
         .code        (code)
     );
@@ -49,7 +50,7 @@ module railkeep_reset;
 
     task automatic sample();
         logic [OUTPUT_BITS-1:0] outputs;
-        outputs = {coarse, fine, trim, cal, zen, locked, code};
+        outputs = {coarse, fine, trim, cal, zen, hen, locked, code};
         for (int i = 0; i < OUTPUT_BITS; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) seen[i] = 1'b1;
         samples++;
