@@ -17,13 +17,17 @@ COSIM      := build/cosim/railkeep_cosim.so
 RTL        := rtl/railkeep_ctrl.sv rtl/railkeep_cosim.sv
 
 export PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS        := build/layout/droop_path.gds
 
 AT_FLAG    := $(if $(VIN),--at vdd=$(VIN)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist cosim sim mc test pytest signoff clean
+.PHONY: all netlist cosim sim mc layout test pytest signoff clean
 
-all: netlist cosim
+all: netlist cosim $(GDS)
 
 # ------------------------------------------------------------------------------
 # Build
@@ -38,6 +42,20 @@ cosim: $(COSIM)
 
 $(COSIM): $(RTL) scripts/cosim.sh
 	scripts/cosim.sh $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(GDS) netlist
+	scripts/drc.sh $(GDS) build/layout/drc
+	signoff extract signoff/droop_path.toml
+
+$(GDS): layout/droop_path.tcl scripts/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/droop_path.tcl $@ \
+	    >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) scripts/extblock.py $@
 
 # ------------------------------------------------------------------------------
 # Simulation

@@ -81,24 +81,4 @@ xinv3n    HOLD    HOLD_N VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=3 m=1
 xgroup1   VOUT    GATE1   VIN  VIN  sg13_lv_pmos w=88u  l=0.13u ng=88 m=1
 xgroup2   VOUT    GATE2   VIN  VIN  sg13_lv_pmos w=116u l=0.13u ng=116 m=1
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads, until the path is drawn
-* ------------------------------------------------------------------------------
-
-* These stand until the path is drawn and extracted
-xwire_zh     ZH      VSS cparasitic c=8f
-xwire_zl     ZL      VSS cparasitic c=8f
-xwire_zl1    ZL1     VSS cparasitic c=8f
-xwire_fire1n FIRE1_N VSS cparasitic c=3f
-xwire_fire2n FIRE2_N VSS cparasitic c=3f
-xwire_fire1  FIRE1   VSS cparasitic c=6f
-xwire_fire2  FIRE2   VSS cparasitic c=6f
-xwire_gate1  GATE1   VSS cparasitic c=40f
-xwire_gate2  GATE2   VSS cparasitic c=50f
-xwire_nbias  NBIAS   VSS cparasitic c=15f
-xwire_zen    ZEN     VSS cparasitic c=10f
-xwire_hen    HEN     VSS cparasitic c=10f
-xwire_holdn  HOLD_N  VSS cparasitic c=3f
-xwire_vout   VOUT    VSS cparasitic c=15f
-
 .ends droop_path
