@@ -25,7 +25,7 @@ GDS        := build/layout/droop_path.gds
 
 AT_FLAG    := $(if $(VIN),--at vdd=$(VIN)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist cosim sim mc layout test pytest signoff clean
+.PHONY: all netlist cosim sim mc layout plot test pytest signoff clean
 
 all: netlist cosim $(GDS)
 
@@ -50,6 +50,9 @@ $(COSIM): $(RTL) scripts/cosim.sh
 layout: $(GDS) netlist
 	scripts/drc.sh $(GDS) build/layout/drc
 	signoff extract signoff/droop_path.toml
+
+plot: $(GDS)
+	klayout -zz -r scripts/plot_layout.py -rd gds=$(GDS) -rd png=doc/droop_path_layout.png -rd width=420
 
 $(GDS): layout/droop_path.tcl scripts/extblock.py
 	mkdir -p build/layout

@@ -70,7 +70,7 @@ array set track_width {VIN 0.4 VSS 0.4}
 # Nets whose tracks sit next to the devices, so that their stubs and trunks
 # stay short. The comparators' second stage nets come first because a few fF
 # on them add nanoseconds to the zone flags.
-set near {*_S2 *_OA *_OB *_A *_B *_TAIL *_HT ZH ZL ZL1 HOLD_N FIRE*}
+set near {*_OA *_A *_PC *_S2 *_B *_OB *_TAIL *_HT ZH ZL ZL1 HOLD_N FIRE*}
 
 # Generated devices are saved in cells/ beside the GDS, where their labels
 # are read back
@@ -427,17 +427,17 @@ proc comparator {p inp inn out} {
         mos  ${p}_mnc  mnc  ${p}_PC   ${p}_NT  VSS
     }
 
-    # Side A, second stage and output, side B, so that A, OA, S2, OUT, OB
-    # and B stay short
+    # Side A, second stage and output, mirror, side B, so that A, OA, S2,
+    # OB and B stay short
     row {
         mos  ${p}_mla  mla  ${p}_A    ${p}_PB  VIN
         mos  ${p}_mha  mha  ${p}_A    ${p}_S2  ${p}_HT
         mos  ${p}_mca  mca  ${p}_OA   ${p}_PC  ${p}_A
-        mos  ${p}_mma  mma  ${p}_OA   ${p}_OB  VSS
         mos  ${p}_m2p  m2p  ${p}_S2   ${p}_OA  VIN
         mos  ${p}_m2n  m2n  ${p}_S2   ${p}_OA  VSS
         mos  ${p}_m3p  m3p  $out      ${p}_S2  VIN
         mos  ${p}_m3n  m3n  $out      ${p}_S2  VSS
+        mos  ${p}_mma  mma  ${p}_OA   ${p}_OB  VSS
         mos  ${p}_mmb  mma  ${p}_OB   ${p}_OB  VSS
         mos  ${p}_mcb  mca  ${p}_OB   ${p}_PC  ${p}_B
         mos  ${p}_mhb  mha  ${p}_B    $out     ${p}_HT
