@@ -60,7 +60,6 @@ set grid      0.005
 set gap       0.6
 set well_gap  1.05
 set pitch     0.42
-set wire      0.2
 set margin    0.25
 set strap     1.5
 set ports     {VIN VSS VOUT VH VL VL1 NBIAS ZEN HEN ZH ZL ZL1 HOLD}
