@@ -32,7 +32,6 @@ module railkeep_ctrl (
     localparam logic [8:0]  STEP_WARM     = 9'd32;
     localparam logic [8:0]  STEP_FLOOR    = 9'd8;
     localparam logic [5:0]  MOVE_LIMIT    = 6'd32;
-    localparam logic [5:0]  LEAP_FLOOR    = 6'd4;
     localparam logic [9:0]  APPROACH      = 10'd4;
     localparam logic [10:0] LADDER_FROM   = 11'd64;
     localparam logic [6:0]  DWELL_CYCLES  = 7'd8;
@@ -298,6 +297,7 @@ module railkeep_ctrl (
     logic [3:0]        trial_bit;
     logic              low_seen, high_seen, low_event, high_event;
     logic              ahead, behind, deep, nudged;
+    logic [5:0]        floor_leap, ceiling_leap;
     logic [7:0]        undo;
 
     always_comb begin
@@ -381,6 +381,13 @@ module railkeep_ctrl (
         ahead  = rising ? low_seen : high_seen;
         behind = rising ? high_seen && !(zone_seen[1] | zone_seen[2] | zone_last[1] | zone_last[2]) : low_seen;
         deep   = rising ? zone_seen[2] | zone_level[1] | zone_level[2] : zone_level[0];
+
+        // The code is about the load over the unit current, so re-lock moves
+        // sized as a share of it are the same share of the load at every
+        // corner: at most 1/16 of the code, so the moves made on stale
+        // flags stay small, and at least 1/128 of it.
+        floor_leap   = level[10:7] == '0 ? 6'd1 : 6'(level[10:7]);
+        ceiling_leap = level[10:4] < 7'd4 ? 6'd4 : level[10:4] > 7'(MOVE_LIMIT) ? MOVE_LIMIT : 6'(level[10:4]);
 
         case (state)
 
@@ -542,8 +549,9 @@ module railkeep_ctrl (
                     centre    = 11'(({1'b0, pivot} + {1'b0, level} + {11'd0, level > pivot}) >> 1);
                     if (quiet != MOVE_SPACING) quiet_d = quiet + 2'd1;
 
+                    // A turn between two adjacent codes still moves one unit
                     if (turn) begin
-                        level_d = centre;
+                        level_d = centre == level ? moved(level, move_up, 9'd1) : centre;
                         if (centre > level && centre - level > TURN_JUMP) level_d = level + TURN_JUMP;
                         if (level > centre && level - centre > TURN_JUMP) level_d = level - TURN_JUMP;
                         pivot_d  = level_d;
@@ -646,8 +654,8 @@ module railkeep_ctrl (
                         level_d    = moved(level, rising, 9'(leap));
                         blind_d[0] = 6'(rising ? level_d - level : level - level_d);
                         cleared_d  = 1'b0;
-                        if (deep)                    leap_d = leap == MOVE_LIMIT ? leap : leap << 1;
-                        else if (leap > LEAP_FLOOR) leap_d = leap >> 1;
+                        if (deep)                    leap_d = leap >= ceiling_leap >> 1 ? ceiling_leap : leap << 1;
+                        else if (leap > floor_leap) leap_d = leap >> 1;
                     end else if (!cleared) begin
                         cleared_d = 1'b1;
                         leap_d    = 6'd1;
@@ -671,21 +679,20 @@ module railkeep_ctrl (
                     if (phase == LADDER) begin
                         if (ahead && offset <= 10'd8) begin
                             phase_d   = FLAGS;
-                            leap_d    = LEAP_FLOOR;
+                            leap_d    = floor_leap;
                             cleared_d = 1'b0;
-                        end else if (count >= (offset <= 10'd8 ? DWELL_CYCLES : GALLOP_CYCLES)) begin
-                            count_d = '0;
-                            if (crossed && offset <= 10'd16) begin
-                                finish   = 1'b1;
-                                offset_d = (offset >> 1) + (offset >> 2);
-                            end else if (crossed) begin
-                                phase_d    = BISECT;
-                                floor_at_d = offset >> 2;
-                                ceiling_d  = offset;
-                                offset_d   = (offset >> 2) + (offset >> 1);
-                            end else if (offset[9] == 1'b0) begin
-                                offset_d = offset << 1;
-                            end
+                        end else if (crossed && offset <= 10'd16) begin
+                            finish   = 1'b1;
+                            offset_d = (offset >> 1) + (offset >> 2);
+                        end else if (crossed) begin
+                            phase_d    = BISECT;
+                            count_d    = '0;
+                            floor_at_d = offset >> 2;
+                            ceiling_d  = offset;
+                            offset_d   = (offset >> 2) + (offset >> 1);
+                        end else if (count >= (offset <= 10'd16 ? DWELL_CYCLES : GALLOP_CYCLES) && offset[9] == 1'b0) begin
+                            count_d  = '0;
+                            offset_d = offset << 1;
                         end
                     end else if (count == BISECT_CYCLES) begin
                         count_d = '0;
