@@ -10,6 +10,7 @@ VIN        ?=
 TEMP       ?=
 BLOCK      ?= cmp
 N          ?= 50
+JOBS       ?= 2
 
 LEAVES     := ref_ladder bias zone_comparator strongarm power_array c_out
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
@@ -48,9 +49,13 @@ sim: all
 
 mc: all
 ifeq ($(BLOCK),cmp)
-	signoff sim $(CONFIG) offset_mc --corner slow --at temp=-40,125 --samples $(N)
+	signoff sim $(CONFIG) offset_mc --corner slow --at temp=-40,125 --samples $(N) -j $(JOBS)
+else ifeq ($(BLOCK),zone)
+	signoff sim $(CONFIG) droop_response --corner typical,slow --samples $(N) -j $(JOBS)
+else ifeq ($(BLOCK),unit)
+	signoff sim $(CONFIG) unit_spread --corner slow,typical,fast --samples $(N) -j $(JOBS)
 else
-	@echo "make mc: no Monte Carlo bench for BLOCK=$(BLOCK) (cmp is the one)" >&2; exit 1
+	@echo "make mc: no Monte Carlo bench for BLOCK=$(BLOCK) (cmp, zone or unit)" >&2; exit 1
 endif
 
 # ------------------------------------------------------------------------------
