@@ -61,15 +61,16 @@ xmirror2  GATE2   GATE2   VIN  VIN  sg13_lv_pmos w=16u  l=0.13u ng=16 m=1
 * Hold driver, holds the array off on ZH
 * ------------------------------------------------------------------------------
 
-* Same NAND as the comp drivers, then one inverter onto the wire to the
-* array, whose own inverter drives the 80 unit drivers
-xnd3pa    HOLD_N  ZH     VIN   VIN  sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-xnd3pb    HOLD_N  HEN    VIN   VIN  sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+* NAND and one inverter onto the wire to the array, whose own inverter
+* drives the 80 unit drivers. Both are wider on the release edge, which
+* carries the tighter budget.
+xnd3pa    HOLD_N  ZH     VIN   VIN  sg13_lv_pmos w=2.4u l=0.13u ng=2 m=1
+xnd3pb    HOLD_N  HEN    VIN   VIN  sg13_lv_pmos w=2.4u l=0.13u ng=2 m=1
 xnd3na    HOLD_N  ZH     STACK3 VSS sg13_lv_nmos w=3u   l=0.13u ng=2 m=1
 xnd3nb    STACK3  HEN    VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=2 m=1
 
 xinv3p    HOLD    HOLD_N VIN   VIN  sg13_lv_pmos w=6u   l=0.13u ng=3 m=1
-xinv3n    HOLD    HOLD_N VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=3 m=1
+xinv3n    HOLD    HOLD_N VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=3 m=1
 
 * ------------------------------------------------------------------------------
 * Comp groups

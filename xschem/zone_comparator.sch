@@ -13,18 +13,18 @@ C {devices/ipin.sym} 2000 -680 0 0 {name=p4 lab=INN}
 C {devices/ipin.sym} 2000 -640 0 0 {name=p5 lab=NBIAS}
 C {devices/opin.sym} 2000 -600 0 0 {name=p6 lab=OUT}
 T {bias} 0 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -650 0 0 {name=MNR l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -650 0 0 {name=MNR l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -650 0 0 {name=l1 lab=NBIAS}
 C {devices/lab_pin.sym} 20 -680 0 0 {name=l2 lab=PB}
 C {devices/lab_pin.sym} 20 -620 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -650 0 0 {name=l4 lab=VSS}
-T {l 8u as the NBIAS diode, half its width: about 2.3 uA} 60 -670 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MPB l=0.25u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half the NBIAS diode's width at twice its length: about 1.3 uA} 60 -670 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MPB l=0.25u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l5 lab=PB}
 C {devices/lab_pin.sym} 20 -530 0 0 {name=l6 lab=VIN}
 C {devices/lab_pin.sym} 20 -470 0 0 {name=l7 lab=PB}
 C {devices/lab_pin.sym} 20 -500 0 0 {name=l8 lab=VIN}
-T {four 0.5u/0.25u units, the reference of every PMOS source} 60 -520 0 0 0.15 0.15 {}
+T {two 0.5u/0.25u units, the reference of every PMOS source} 60 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -350 0 0 {name=MPN l=0.25u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l9 lab=PB}
 C {devices/lab_pin.sym} 20 -380 0 0 {name=l10 lab=VIN}
@@ -76,26 +76,26 @@ C {devices/lab_pin.sym} 1420 -380 0 0 {name=l36 lab=A}
 C {devices/lab_pin.sym} 1420 -320 0 0 {name=l37 lab=TAIL}
 C {devices/lab_pin.sym} 1420 -350 0 0 {name=l38 lab=VSS}
 T {matches MINP} 1460 -370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -650 0 0 {name=MLA l=0.25u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -650 0 0 {name=MLA l=0.25u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -650 0 0 {name=l39 lab=PB}
 C {devices/lab_pin.sym} 1420 -680 0 0 {name=l40 lab=VIN}
 C {devices/lab_pin.sym} 1420 -620 0 0 {name=l41 lab=A}
 C {devices/lab_pin.sym} 1420 -650 0 0 {name=l42 lab=VIN}
-T {nine PMOS units, 5.2 uA: the tail plus the fold.} 1460 -670 0 0 0.15 0.15 {}
+T {eight PMOS units: half the tail plus the fold.} 1460 -670 0 0 0.15 0.15 {}
 T {Short for a small node capacitance} 1460 -652 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -650 0 0 {name=MLB l=0.25u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -650 0 0 {name=MLB l=0.25u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -650 0 0 {name=l43 lab=PB}
 C {devices/lab_pin.sym} 1020 -680 0 0 {name=l44 lab=VIN}
 C {devices/lab_pin.sym} 1020 -620 0 0 {name=l45 lab=B}
 C {devices/lab_pin.sym} 1020 -650 0 0 {name=l46 lab=VIN}
 T {matches MLA} 1060 -670 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=MCA l=0.3u w=1.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=MCA l=0.3u w=0.9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -500 0 0 {name=l47 lab=PC}
 C {devices/lab_pin.sym} 1420 -530 0 0 {name=l48 lab=A}
 C {devices/lab_pin.sym} 1420 -470 0 0 {name=l49 lab=OA}
 C {devices/lab_pin.sym} 1420 -500 0 0 {name=l50 lab=VIN}
-T {five cascode units, small for the OA capacitance} 1460 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=MCB l=0.3u w=1.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three cascode units, small for the OA capacitance} 1460 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=MCB l=0.3u w=0.9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -500 0 0 {name=l51 lab=PC}
 C {devices/lab_pin.sym} 1020 -530 0 0 {name=l52 lab=B}
 C {devices/lab_pin.sym} 1020 -470 0 0 {name=l53 lab=OB}
@@ -119,19 +119,14 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l63 lab=NT}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l64 lab=HT}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l66 lab=VSS}
-T {minimum width: about 5 mV at slow, -40 C} 60 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=MHA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 50 0 0 {name=l67 lab=S2}
-C {devices/lab_pin.sym} 20 20 0 0 {name=l68 lab=A}
-C {devices/lab_pin.sym} 20 80 0 0 {name=l69 lab=HT}
-C {devices/lab_pin.sym} 20 50 0 0 {name=l70 lab=VSS}
-T {switch, on while OUT is low} 60 30 0 0 0.15 0.15 {}
+T {minimum width: 0.6 mV at slow, 2.2 mV at typical, 5 mV at fast} 60 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=MHB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 50 0 0 {name=l71 lab=OUT}
 C {devices/lab_pin.sym} 420 20 0 0 {name=l72 lab=B}
 C {devices/lab_pin.sym} 420 80 0 0 {name=l73 lab=HT}
 C {devices/lab_pin.sym} 420 50 0 0 {name=l74 lab=VSS}
-T {switch, on while OUT is high} 460 30 0 0 0.15 0.15 {}
+T {on while OUT is high only, so the hysteresis moves the} 460 30 0 0 0.15 0.15 {}
+T {release threshold and leaves the firing threshold alone} 460 48 0 0 0.15 0.15 {}
 T {second stage and output buffer} 1000 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=M2P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l75 lab=OA}
