@@ -180,37 +180,40 @@ module railkeep_bench;
     integer cases = 0, failures = 0;
     integer first_case = 0, last_case = 1000, index = 0;
 
-    // Group currents at VOUT 0.70 V, zone and driver delays and hysteresis
-    // from the schematic droop response bench (switched current mirror
-    // groups), typical hysteresis taken between slow and fast
+    // Unit currents from the unit spread bench, group currents at VOUT
+    // 0.70 V, zone, driver and HOLD delays and hysteresis from the
+    // schematic droop response bench
     task automatic set_corner(string corner);
         if (corner == "slow") begin
             plant.vin            = 0.9;
-            plant.unit_nominal   = 3.0e-6;
+            plant.unit_nominal   = 4.4e-6;
             plant.capacitance    = 220.0e-12;
             plant.group1_nominal = 1.76e-3;
             plant.group2_nominal = 2.33e-3;
-            plant.zone_delay     = 2.48;
+            plant.zone_delay     = 2.28;
             plant.driver_delay   = 0.67;
-            plant.hysteresis     = 5.0e-3;
+            plant.hold_delay     = 1.13;
+            plant.hysteresis     = 0.6e-3;
         end else if (corner == "fast") begin
             plant.vin            = 1.32;
-            plant.unit_nominal   = 25.0e-6;
+            plant.unit_nominal   = 29.7e-6;
             plant.capacitance    = 180.0e-12;
-            plant.group1_nominal = 2.2e-3;
-            plant.group2_nominal = 3.0e-3;
-            plant.zone_delay     = 3.43;
+            plant.group1_nominal = 3.98e-3;
+            plant.group2_nominal = 6.43e-3;
+            plant.zone_delay     = 2.88;
             plant.driver_delay   = 0.30;
-            plant.hysteresis     = 11.0e-3;
+            plant.hold_delay     = 0.33;
+            plant.hysteresis     = 5.0e-3;
         end else begin
             plant.vin            = 1.2;
-            plant.unit_nominal   = 11.0e-6;
+            plant.unit_nominal   = 22.5e-6;
             plant.capacitance    = 200.0e-12;
             plant.group1_nominal = 3.59e-3;
             plant.group2_nominal = 5.62e-3;
-            plant.zone_delay     = 2.60;
+            plant.zone_delay     = 2.31;
             plant.driver_delay   = 0.36;
-            plant.hysteresis     = 8.0e-3;
+            plant.hold_delay     = 0.43;
+            plant.hysteresis     = 2.4e-3;
         end
     endtask
 
