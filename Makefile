@@ -26,7 +26,7 @@ GDS        := build/layout/droop_path.gds
 
 AT_FLAG    := $(if $(VIN),--at vdd=$(VIN)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist cosim sim mc layout plot test pytest signoff clean
+.PHONY: all netlist cosim sim mc crossings layout plot test pytest signoff clean
 
 all: netlist cosim $(GDS)
 
@@ -78,6 +78,14 @@ else ifeq ($(BLOCK),unit)
 else
 	@echo "make mc: no Monte Carlo bench for BLOCK=$(BLOCK) (cmp, zone or unit)" >&2; exit 1
 endif
+
+# Shortest bench of each block and one load step at each crossing
+CROSSINGS  := slow_hot,fast_hot_low,fast_cold_high,slow_best_passives,fast_worst_passives
+
+crossings: all
+	signoff sim crossings/crossings.toml droop_response trim_span unit_spread load_step \
+	    --corner $(CROSSINGS) --out build/crossings -j $(JOBS) | tee build/crossings.log
+	$(PYTHON) scripts/crossings_table.py build/crossings.log doc/crossings_table.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
