@@ -58,3 +58,13 @@ vload_sup load_sup  0          2.0
 xload_ref LOADREF   LOADREF 0 0 sg13_lv_nmos w=20u l=1u ng=2 m=1
 xload     load_node LOADREF 0 0 sg13_lv_nmos w=20u l=1u ng=2 m=10
 vload     VOUT      load_node  0
+
+* ------------------------------------------------------------------------------
+* Solver settings
+* ------------------------------------------------------------------------------
+
+* reltol 1e-3 gave the start-up within 0.1 mV of a 1e-4 run at half the CPU
+* time. Every deck steps at most 0.5 ns, below the controller's 1.5 ns output
+* delay, because runs with a 1 ns step stopped with "timestep too small" as a
+* zone flag or CMP switched.
+.options method=gear reltol=1e-3

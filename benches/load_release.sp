@@ -7,10 +7,6 @@ load_release: whole sequence at 3 mA, then release to 0.1 mA in 20 ns at 8 us
 
 iload_ref load_sup LOADREF pwl(0 300u 8u 300u 8.02u 10u)
 
-* reltol 1e-3 gave the start-up within 0.1 mV of a 1e-4 run at half the CPU time.
-* A 0.5 ns maximum step, below the controller's 1.5 ns output delay. Runs with
-* a 1 ns step stopped with "timestep too small" as a zone flag or CMP switched.
-.options method=gear reltol=1e-3
 .save v(VOUT) v(LOCKED)
 
 .control

@@ -8,10 +8,6 @@ quiescent: supply, reference and bias current less the load in TRACK
 
 iload_ref load_sup LOADREF {iload/10}
 
-* reltol 1e-3 gave the start-up within 0.1 mV of a 1e-4 run at half the CPU time.
-* A 0.5 ns maximum step, below the controller's 1.5 ns output delay. Runs with
-* a 1 ns step stopped with "timestep too small" as a zone flag or CMP switched.
-.options method=gear reltol=1e-3
 .save i(vin) i(vref) i(vibias) i(vload) v(LOCKED)
 
 .control

@@ -8,10 +8,6 @@ regulate: enable, calibration, lock and steady state at a fixed load
 
 iload_ref load_sup LOADREF {iload/10}
 
-* reltol 1e-3 gave the start-up within 0.1 mV of a 1e-4 run at half the CPU time.
-* A 0.5 ns maximum step, below the controller's 1.5 ns output delay. Runs with
-* a 1 ns step stopped with "timestep too small" as a zone flag or CMP switched.
-.options method=gear reltol=1e-3
 .save v(VOUT) v(LOCKED) v(xdut.CAL) v(xdut.VT) v(xdut.ZH) v(xdut.ZL) v(xdut.ZL1)
 + v(TRIM_4) v(TRIM_3) v(TRIM_2) v(TRIM_1) v(TRIM_0) i(vload)
 
