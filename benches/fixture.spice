@@ -25,6 +25,7 @@ vibias    bias_node IBIAS      0
 
 vclock    clk_src   0  pulse(0 {vdd} 12.5n 0.2n 0.2n 12.3n 25n)
 rclock    clk_src   CLK 50
+.include $ROOT/benches/decision_steps.spice
 venable   en_src    0  pulse(0 {vdd} {t_enable} 0.2n 0.2n 1 2)
 renable   en_src    EN 50
 

@@ -23,6 +23,7 @@ rsupply   supply    vin      1
 csupply   vin       0        100p
 
 vclock    clk_src   0        pulse(0 {vdd} 12.5n 0.2n 0.2n 12.3n 25n)
+.include $ROOT/benches/decision_steps.spice
 rclock    clk_src   clk      50
 venable   en_src    0        pulse(0 {vdd} {t_enable} 0.2n 0.2n 1 2)
 renable   en_src    en       50

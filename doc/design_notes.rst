@@ -173,10 +173,103 @@ table gives its cause and the fix that was made.
        re-lock step of 4
    * - Three regulate runs at 1.32 V, one load_release run and four of 100
        offset_mc samples stopped with "timestep too small" (still open)
-     - Each stop came during a slow, near-balanced StrongARM decision (in
-       CAL or TRACK), a few nanoseconds after the comparator clock rose. The
-       offset_mc case (slow, -40 C, seed 5) repeats in 26 CPU seconds and
-       runs through with a 1 ns maximum step, with reltol 1e-4, with
-       backward Euler, or with other bridge delays, so the stop depends on
-       where the time points fall and the cause is not isolated
-     - None yet. The affected rows stay on signoff/pending
+     - Each stop is one transient step during a StrongARM decision, 0.9 to
+       2.7 ns after CMPCLK rises, that no smaller step recovers. It repeats
+       with 100 Newton iterations and in a comparator bench with no
+       controller and no bridges (1 stop in 55 seeds). Any change to the
+       matrix moves it, even a 1 TOhm resistor across an ideal source, so a
+       single completing run proves nothing. At the stop every rppd reports
+       internal nodes above 9.9 GV, so those warnings are a symptom of the
+       failed Newton solution
+     - None yet. rshunt=1e12 removed the operating-point warnings but moved
+       the stops (regulate at typical, 1.32 V, 3 mA then stopped at
+       5.68 us, offset_mc sample 38 instead of 5 and 16). The affected rows
+       stay on signoff/pending
+   * - With HOLD acting from the start-up search on, the search at 3 mA
+       ended 180 units above balance (logic bench plant, typical, code 450
+       against 273)
+     - While HOLD holds the array off at 3 mA VOUT falls at 15 mV/ns, so it
+       cycles across VT and the comparator reads lows above balance
+     - HOLD and the comp groups arm at LOCKED, or at once on a warm start.
+       The start-up overshoot of finding L5 is left to the search
+   * - A re-lock that doubled its move to 32 units passed balance by 88
+       units at fast (plant, 25 to 30 uA a unit) and VOUT went to VH
+     - The latched flags reach the controller three clocks late, so the
+       last moves are made on stale flags, and 32 units are 1 mA at fast
+     - Re-lock moves are a share of the present code, from 1/128 to 1/16 of
+       it, so they are the same share of the load at every corner, and the
+       landing takes back the moves made on stale flags
+   * - After a re-lock at slow, 0.9 V the code landed 21 percent short and
+       VOUT stayed near VL
+     - In triode the array's current falls with its VDS, so the balance at
+       VL is far below the balance at VT
+     - After the landing the code climbs a ladder of offsets (4 and 8 units
+       long enough for a current-source array to reach VT, then doubling)
+       and a large bracket is bisected on the StrongARM
+   * - A comp group pulse ended a re-lock and misled TRACK at typical
+     - A group firing carries VOUT across VT for about 60 ns, and its
+       latched flag reaches the controller a cycle after the decision
+     - A crossing needs two decisions with no flag read with them, and in
+       TRACK a single flag read moves the code at the next update
+   * - At fast a re-lock turned back and forth at code 0 after a release
+     - One group 1 firing at 0.1 mA carries VOUT past VH, so ZL and ZH are
+       read in turn, and the blanking after each landing hid the low flag
+     - A high flag read with or just after a low one counts as short, and
+       within a re-lock only the flag it moves away from is blanked
+   * - Light-load tracking ripple of 30 mV at fast, 0.1 and 0.4 mA, on the
+       plant with the schematic unit current (29.7 uA, 3.4 units at
+       0.1 mA) (still open)
+     - Between two codes the kick and the move spacing leave each code for
+       about 200 ns, and one unit is 30 percent of the load
+     - None yet. Five recorded attempts on the plant (move spacing 2, 1 and
+       0, spacing by stride, a kick at every update, no kick on a turn, no
+       kick below code 16) each left 12 to 50 cases failing against 12
+   * - The kit's DRC flagged pSD.i and pSD.j at the open gate end of devices
+       drawn with a bottom gate contact only
+     - The generator's guard ring stands too close at the end without a
+       contact
+     - Every device is drawn with set_y_to_guard 0.6
+   * - Narrow devices (w 0.15 to 0.3 um) broke M1.b, M2.b and V1.b
+     - The generator's dogbone source and drain contacts sit too close to
+       the gate contact
+     - gate_to_polycont 0.35, with gate vias left out
+   * - Narrow devices and rppd contacts broke M1.d and M2.d (minimum area)
+     - The generator's pads are below the minimum area
+     - The metal1 of each strip is extended, metal2 joins the channel
+       stubs, and the rppd is drawn without vias
+   * - Wide VIN and VSS tracks broke M3.e
+     - Wide metal needs the larger spacing
+     - 0.05 um more space on each side of wide tracks
+   * - LVS found three extra NMOS devices
+     - The input pairs' dummies, drawn with their gates on VSS, were not
+       dropped
+     - The dummies sit wholly on TAIL, so they are shorted dummies
+   * - The kit's DRC script ran eight threads with one asked for, and once
+       exited with status 11
+     - Its thread count follows --density_thr
+     - scripts/drc.sh passes --density_thr 1 and judges the report, not the
+       exit status
+   * - The extracted droop response was 5.05 to 5.80 ns against 3 ns
+       (schematic 2.81 ns at typical) (still open)
+     - Wiring capacitance of 6 to 9 fF on the comparator's second-stage
+       nodes OA, OB and S2, which microamps drive. With all wire
+       capacitance removed from the extracted deck it gave 2.51 ns
+     - Placement and track order brought typical from 7.3 to 5.05 ns. The
+       rest needs more second-stage current
+   * - ZL fired 10.5 mV below VL at fast, which cost 1 ns of the HOLD and
+       droop delays
+     - MHA put the hysteresis current on A while OUT was low, so the whole
+       hysteresis sat on the firing side
+     - MHA removed. MHB alone moves the release threshold
+   * - Each zone comparator drew 16.0 uA at typical against 15 uA
+     - The PB reference branch carried 2.3 uA and the loads were nine units
+     - MNR twice as long, a PB diode of two units, loads of eight units and
+       cascodes of three: 14.2 uA each, path_ua 47.8 uA
+   * - A current-source second stage in the zone comparator gave 2.69 ns at
+       fast but a HOLD release of 3.43 ns at typical
+     - With the trip at the mirror level, OA must fall further on release
+     - The inverter second stage is kept
+   * - Zone comparator input offset sigma of 8 to 11 mV (20 samples at
+       typical and slow) (still open)
+     - The minimum-size 0.3 by 0.3 um mirror and short loads
+     - Being reworked with the second stage
