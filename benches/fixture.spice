@@ -68,4 +68,8 @@ vload     VOUT      load_node  0
 * time. Every deck steps at most 0.5 ns, below the controller's 1.5 ns output
 * delay, because runs with a 1 ns step stopped with "timestep too small" as a
 * zone flag or CMP switched.
-.options method=gear reltol=1e-3
+* rshunt puts 1 TOhm from every node to ground (1.3 pA at 1.32 V). Without
+* it the operating point of the regulator with the extracted droop path failed
+* at slow, 1.32 V, -40 C (singular matrix, then gmin and source stepping
+* failed). offset_mc samples run with and without it agree within 0.2 uV.
+.options method=gear reltol=1e-3 rshunt=1e12

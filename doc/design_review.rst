@@ -122,12 +122,11 @@ the plan as written and is entered here with the rule taken.
        number of updates after a zone-low event. The load_release bench
        (3 to 0.1 mA at 8 us) carries the project rows release_peak and
        release_regulated
-     - fixed in the controller: a ZL pulse shorter than a clock is latched,
-       and down moves are blocked for 8 updates after a low-side flag. The
-       comp groups are current mirrors, so they no longer grow sevenfold at
-       fast. The logic bench release case at fast and the transistor
-       load_release bench carry it; whatever they leave unmet stands on
-       signoff/pending
+     - replaced by the re-lock of the second cut (finding H1 below): every
+       flag is latched and read at each clock, a single flag read in TRACK
+       moves the code at the next update, and HOLD catches the release. The
+       logic bench release cases and the transistor load_release bench carry
+       it; whatever they leave unmet stands on signoff/pending
    * - S3
      - The comparator decision steered the code logic directly, with 4.5 ns
        left at slow, and a late decision could be seen differently by
@@ -148,3 +147,138 @@ the plan as written and is entered here with the rule taken.
        PRESET_TRIM are loaded, CAL is skipped and SEARCH starts from the
        loaded code with the 32-unit step. Logic bench warm-start cases at the
        three corners. Not yet run on transistors
+
+3. Findings on the first cut
+============================
+
+The first transistor cut was read and run at every corner. Each finding
+below names the case as run, its severity, the fix and the run that covers
+it. All runs are on the schematic unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - regulate at typical, 1.32 V, 3 mA stopped with "timestep too small"
+       at 5.26 us, with 1117 rppd vmax warnings. Later regulate at slow,
+       1.32 V, 0.1 mA (4.977 us) and load_step at typical (10.476 us)
+       stopped the same way
+     - high
+     - The stops come at near-balanced StrongARM decisions, 1 to 3 ns after
+       CMPCLK rises, where the Newton solve diverges. The rppd warnings are
+       a symptom: at the stop every rppd reports them. rshunt, extra Newton
+       iterations, transmission-gate trim shorts and a comparator without
+       trim did not remove them. The benches now place time points every
+       0.1 ns through each decision (benches/decision_steps.spice)
+     - A comparator seed sweep: 5 stops in 80 runs before, none in 80 with
+       the time points. regulate at slow, 1.32 V, 0.1 mA and the whole
+       sign-off run (every regulate, load_step and load_release run, with
+       the vmax count of each log)
+   * - L2
+     - offset_mc at slow, -40 C: samples 5, 16 and 50 stopped during CAL
+     - high
+     - Same cause as L1, in a bench with no rppd and no controller
+     - offset_mc at slow, -40 and 125 C, 50 samples each, every sample run
+   * - L3
+     - ripple_mv of a few hundredths of a millivolt refused by signoff as
+       "not printed in mV"
+     - high
+     - The regulate bench takes ripple_mv and vout_error_mv as printed: the
+       hold band can stop the code and the array and load settle to a DC
+       balance
+     - regulate at typical, 1.32 V, 3 mA gives 0.0259 mV, met
+   * - L4
+     - load_step at typical rang up to +185 mV and load_release peaked at
+       386 mV
+     - high
+     - HOLD in droop_path (ZH gated by HEN) and a two-input driver per
+       array unit. The re-lock moves on latched flags, in moves sized as a
+       share of the present code, lands by taking back the moves made on
+       stale flags, then climbs a ladder of offsets on the StrongARM
+     - Logic bench step and release cases at the three corners and at 3.5
+       and 23 uA a unit; load_step and load_release at every corner in the
+       sign-off run
+   * - L5
+     - Fast process, -40 C, 1.32 V, 0.1 mA: ripple 42.2 mV and peak error
+       30.9 mV in regulate, and VOUT at 1.19 V during SEARCH
+     - high
+     - HOLD was not armed in SEARCH, because on the plant it made the
+       search end 180 units high at 3 mA. The light-load ripple with a
+       large unit stays open: on the plant with the schematic fast unit
+       (29.7 uA) tracking at 0.1 and 0.4 mA gives 30 mV, and five recorded
+       attempts on the tracking rule did not mend it
+     - make crossings (fast_cold_high); logic bench cases load_fast_0.1mA,
+       load_fast_0.4mA and between_fast_0.4mA (listed misses)
+   * - L6
+     - CPU time: regulate 12 and load_step 17 CPU minutes against budgets
+       of 5 and 8
+     - medium
+     - Open. A whole-regulator run now costs about 2.5 times more a time
+       point with the revised zone comparator than with the first one
+       (1.5 us of load_step: 380 against 151 CPU s on the same netlist)
+     - The README records the CPU time of each bench from the sign-off run
+
+4. Findings on the high-side change
+===================================
+
+The plan's HOLD, re-lock rule and recovery budgets were reviewed before they
+were built. Each finding below is carried by the bench named beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A re-lock that halves after a change of sign overshoots by about 2.5
+       times its starting error, and ZL clears short of balance
+     - high
+     - Latched flags read at every clock mark balance in current: a flag
+       clear for two reads means the deficit is below about a hysteresis of
+       charge a clock. The landing takes back the moves made on stale flags,
+       and moves are at most 1/16 of the code. The logic bench checks that
+       VOUT stays below VH from the re-lock on
+     - Logic bench cases relock_slow_3.5uA_* and relock_typical_23.0uA_*
+       (3.5 and 23 uA a unit, three-clock flag latency); load_step
+       peak_after_mv (project row step_peak_after)
+   * - H2
+     - HOLD and group 1 fight when the HOLD release is slower than 4.7 ns at
+       3 mA
+     - medium
+     - HOLD release of 3 ns or less at typical and fast: a wider hold
+       driver on the release edge. The schematic gives 2.75 and 2.85 ns
+     - droop_response prints hold_release_ns with the power array and its
+       80 unit gates as the load (project row hold_release)
+   * - H3
+     - On a release the second HOLD peak reaches +98 mV at typical
+     - medium
+     - HOLD set of 3.4 ns or less at typical and fast (2.51 and 2.84 ns on
+       the schematic). ZH is the same cell with the same bias as ZL. The
+       release peak is judged on every HOLD cycle
+     - droop_response hold_set_ns (project row hold_set); load_release
+       release_peak_after_mv against 90 mV (project row release_peak_hold)
+       at every corner; logic bench release cases
+   * - H4
+     - A warm start with a code stored at another load leaves HOLD and the
+       groups off until LOCKED
+     - medium
+     - With PRESET, HOLD and the groups arm when the bias cycles end, and a
+       held flag starts a re-lock from the preset code
+     - Logic bench warm-start cases at the three corners. The transistor
+       warm-start run comes with the gate-level work
+   * - H5
+     - A 0.4 to 1.2 mA step at fast leaves group 1 pulsing for 4 ns in 20,
+       which 25 ns samples can miss
+     - medium
+     - Each flag sets its latch asynchronously, and the latch is read and
+       cleared at every clock edge
+     - Logic bench cases pulsing_fast_0.4_to_1.2mA and
+       relock_*_0.4_to_1.2mA

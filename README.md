@@ -6,7 +6,9 @@ supply, from -40 to 125 C, with loads of 0.1 to 3 mA on 200 pF of on-chip
 cap_cmim. At enable it trims its own comparator offset, searches the power
 array code and then tracks at 20 MHz. Load steps are caught by an
 asynchronous zone-detector loop: continuous-time comparators on two low zones
-fire two compensation groups directly, with no clock in the path.
+fire two compensation groups directly, with no clock in the path, and a third
+comparator above VH holds every array unit off (HOLD) until VOUT falls back.
+The controller then re-locks the code on the latched zone flags.
 
 ## 1. Block diagram
 
@@ -14,7 +16,7 @@ fire two compensation groups directly, with no clock in the path.
   VREF 1.0 V ──[ref_ladder]── VH 0.84  VT 0.80  VL 0.76  VL1 0.72
                                  │        │        │        │
   VOUT ──┬──────────────► [droop_path: zone comparators ── drivers ── comp groups]──► VOUT
-         │                  ZH ZL ZL1 │                   ▲ ZEN
+         │                  ZH ZL ZL1 │    ▲ ZEN HEN          HOLD ───────────────┐
          ├──► [strongarm + trim] ─CMP─► [controller (SV, d_cosim)] ─COARSE[16] FINE[64]─► [power_array] ──► VOUT
          │          ▲ CAL CMPCLK TRIM[5]    ▲ CLK 40 MHz, EN
         ═╧═ c_out 200 pF cap_cmim     IBIAS 5 uA ──[bias]──► zone comparators
@@ -22,7 +24,7 @@ fire two compensation groups directly, with no clock in the path.
 
 The blocks are listed below. Leaf cells are xschem schematics in xschem/,
 netlisted at build time. droop_path and the top cell are hand-written SPICE in
-spice/. The controller is SystemVerilog in rtl/ and runs inside ngspice
+spice/. droop_path is drawn by layout/droop_path.tcl and simulated extracted. The controller is SystemVerilog in rtl/ and runs inside ngspice
 through d_cosim and Verilator.
 
 | Block           | Source                       | Content                                                         |
@@ -30,12 +32,12 @@ through d_cosim and Verilator.
 | ref_ladder      | xschem/ref_ladder.sch        | 25 rppd units of 8 kOhm, taps VH VT VL VL1, cap_cmim decoupling |
 | bias            | xschem/bias.sch              | NMOS diode for the 5 uA IBIAS pin, gate line NBIAS              |
 | zone_comparator | xschem/zone_comparator.sch   | NMOS-input two-stage continuous-time comparator, hysteresis     |
-| droop_path      | spice/droop_path.spice       | three zone comparators, two drivers, two comp groups            |
+| droop_path      | spice/droop_path.spice       | three zone comparators, two comp drivers and groups, hold driver |
 | strongarm       | xschem/strongarm.sch         | StrongARM with SR latch, 5-bit capacitive trim, CAL isolation   |
-| power_array     | xschem/power_array.sch       | 16 coarse and 64 fine PMOS units, one driver each               |
+| power_array     | xschem/power_array.sch       | 16 coarse and 64 fine PMOS units, one NAND driver each with HOLD |
 | c_out           | xschem/c_out.sch             | 200 pF of cap_cmim                                              |
 | elm_railkeep    | spice/elm_railkeep.spice     | top cell, clock and enable buffers, controller bridges          |
-| railkeep_ctrl   | rtl/railkeep_ctrl.sv         | OFF, CAL, SEARCH, TRACK state machine                           |
+| railkeep_ctrl   | rtl/railkeep_ctrl.sv         | OFF, CAL, SEARCH, TRACK and RELOCK state machine                |
 
 ## 2. Pins
 
@@ -93,8 +95,8 @@ The project needs the `signoff` command on PATH. It is the sign-off tool
 that judges every figure against the specification. Only a run whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
 item stands on signoff/pending. ngspice 45 with d_cosim, Verilator, Icarus
-Verilog, xschem, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy and
-pytest are needed as well.
+Verilog, xschem, Magic, KLayout, Netgen, the IHP SG13G2 PDK under PDK_ROOT,
+Python 3 with numpy and pytest are needed as well.
 
 The whole regulator (enable, calibration, lock and the 0.4 to 3 mA step with
 20 ns edges) runs with
@@ -106,5 +108,13 @@ then the list of open items) run with
 
     make test
 
-`make mc BLOCK=cmp N=50` runs the trimmed-comparator Monte Carlo at the slow
-corner, at -40 and 125 C.
+The other targets are listed below.
+
+| Target                   | Runs                                                                   |
+|--------------------------|------------------------------------------------------------------------|
+| `make mc BLOCK=cmp N=50` | trimmed-comparator Monte Carlo at the slow corner, at -40 and 125 C    |
+| `make mc BLOCK=zone N=20`| zone comparator thresholds and droop response with mismatch            |
+| `make mc BLOCK=unit N=5` | fine unit current spread, 64 units a sample, at the three corners      |
+| `make layout`            | droop path in Magic, KLayout DRC, extraction (LVS runs in signoff)     |
+| `make plot`              | doc/droop_path_layout.png from the layout                              |
+| `make crossings`         | each block's shortest bench and one load_step at five corner crossings |
