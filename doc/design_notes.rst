@@ -181,10 +181,20 @@ table gives its cause and the fix that was made.
        single completing run proves nothing. At the stop every rppd reports
        internal nodes above 9.9 GV, so those warnings are a symptom of the
        failed Newton solution
-     - None yet. rshunt=1e12 removed the operating-point warnings but moved
-       the stops (regulate at typical, 1.32 V, 3 mA then stopped at
-       5.68 us, offset_mc sample 38 instead of 5 and 16). The affected rows
-       stay on signoff/pending
+     - rshunt=1e12 alone removed the operating-point warnings but moved the
+       stops, and transmission-gate trim shorts (4 stops in 80 seeds) or no
+       trim network at all (5 in 80) stopped as often as the design (5 in
+       80). Time points every 0.1 ns for the 3 ns after each CMPCLK rise
+       (benches/decision_steps.spice, breakpoints of a bench source) gave no
+       stop in 80 seeds, and offset_mc at slow, -40 and 125 C then ran all
+       100 samples (trim_pass 1 at both, residual -3.24 to 2.40 mV)
+   * - The regulator's operating point failed at slow, 1.32 V, -40 C with
+       the extracted droop path (singular matrix, then gmin and source
+       stepping failed), and the run stopped before its first step
+     - Not isolated. The same netlist with the schematic droop path
+       converges with no warning
+     - rshunt=1e12 in the regulator fixture (1.3 pA at 1.32 V), which let the
+       operating point converge
    * - With HOLD acting from the start-up search on, the search at 3 mA
        ended 180 units above balance (logic bench plant, typical, code 450
        against 273)
