@@ -9,19 +9,20 @@
 # W and L in um, NG fingers, drawn as PIECES parallel devices of NG/PIECES
 # fingers each. The pieces of the input pair are interleaved A B B A.
 #                  kind   W      L      NG    PIECES
-set size(mnr)     {nmos   0.5    8      1     1}
-set size(mpb)     {pmos   2      0.25   4     1}
-set size(mpn)     {pmos   1      0.25   2     1}
-set size(mnt)     {nmos   2      1      1     1}
-set size(mcr)     {pmos   0.6    0.3    2     1}
-set size(mnc)     {nmos   2      1      1     1}
-set size(mt)      {nmos   8      1      4     1}
-set size(min)     {nmos   4      0.5    1     4}
-set size(mla)     {pmos   4.5    0.25   9     1}
-set size(mca)     {pmos   1.5    0.3    5     1}
-set size(mma)     {nmos   0.3    0.3    1     1}
-set size(mht)     {nmos   0.15   1      1     1}
-set size(mha)     {nmos   0.3    0.13   1     1}
+set size(mnr)     {nmos   0.5    32     1     1}
+set size(mpb)     {pmos   0.5    0.5    1     1}
+set size(mpn)     {pmos   0.5    0.5    1     1}
+set size(mnt)     {nmos   1      1      1     1}
+set size(mcr)     {pmos   0.3    0.6    1     1}
+set size(mnc)     {nmos   2      1      2     1}
+set size(mt)      {nmos   9      1      9     1}
+set size(min)     {nmos   16     0.5    4     4}
+set size(mla)     {pmos   4.5    0.5    9     1}
+set size(mca)     {pmos   0.9    0.3    3     1}
+set size(mcl)     {pmos   0.3    0.13   1     1}
+set size(mma)     {nmos   0.3    0.8    1     1}
+set size(mht)     {nmos   1.5    3      1     1}
+set size(mhb)     {nmos   0.3    0.13   1     1}
 set size(m2p)     {pmos   0.15   0.13   1     1}
 set size(m2n)     {nmos   0.3    0.3    1     1}
 set size(m3p)     {pmos   1.2    0.13   1     1}
@@ -34,21 +35,22 @@ set size(sbias_nd) {nmos  0.5    0.5    1     1}
 set size(sdecap)   {nmos  10     10     1     1}
 
 set size(ndp)      {pmos  1.2    0.13   1     1}
+set size(nd3p)     {pmos  2.4    0.13   2     1}
 set size(ndn)      {nmos  3      0.13   2     1}
 set size(inv1ap)   {pmos  6      0.13   3     1}
 set size(inv1an)   {nmos  3      0.13   3     1}
 set size(inv1bp)   {pmos  14     0.13   7     1}
 set size(switch1)  {nmos  20     0.13   10    1}
-set size(sink1)    {nmos  72     0.5    12    1}
+set size(sink1)    {nmos  60     0.5    10    1}
 set size(mirror1)  {pmos  12     0.13   12    1}
 set size(inv2ap)   {pmos  8      0.13   4     1}
 set size(inv2an)   {nmos  4      0.13   4     1}
 set size(inv2bp)   {pmos  18     0.13   9     1}
 set size(switch2)  {nmos  26     0.13   13    1}
-set size(sink2)    {nmos  96     0.5    16    1}
+set size(sink2)    {nmos  84     0.5    14    1}
 set size(mirror2)  {pmos  16     0.13   16    1}
 set size(inv3p)    {pmos  6      0.13   3     1}
-set size(inv3n)    {nmos  3      0.13   3     1}
+set size(inv3n)    {nmos  6      0.13   3     1}
 set size(group1)   {pmos  88     0.13   88    2}
 set size(group2)   {pmos  116    0.13   116   2}
 
@@ -426,21 +428,22 @@ proc comparator {p inp inn out} {
         mos  ${p}_mnc  mnc  ${p}_PC   ${p}_NT  VSS
     }
 
-    # Side A, second stage and output, mirror, side B, so that A, OA, S2,
-    # OB and B stay short
+    # Side A, second stage, mirror, side B and the output last. OA is the
+    # only high-impedance node of the first stage, so its devices sit
+    # together and its tracks stay short.
     row {
         mos  ${p}_mla  mla  ${p}_A    ${p}_PB  VIN
-        mos  ${p}_mha  mha  ${p}_A    ${p}_S2  ${p}_HT
         mos  ${p}_mca  mca  ${p}_OA   ${p}_PC  ${p}_A
         mos  ${p}_m2p  m2p  ${p}_S2   ${p}_OA  VIN
         mos  ${p}_m2n  m2n  ${p}_S2   ${p}_OA  VSS
-        mos  ${p}_m3p  m3p  $out      ${p}_S2  VIN
-        mos  ${p}_m3n  m3n  $out      ${p}_S2  VSS
+        mos  ${p}_mcl  mcl  VSS       ${p}_PC  ${p}_OA
         mos  ${p}_mma  mma  ${p}_OA   ${p}_OB  VSS
         mos  ${p}_mmb  mma  ${p}_OB   ${p}_OB  VSS
         mos  ${p}_mcb  mca  ${p}_OB   ${p}_PC  ${p}_B
-        mos  ${p}_mhb  mha  ${p}_B    $out     ${p}_HT
         mos  ${p}_mlb  mla  ${p}_B    ${p}_PB  VIN
+        mos  ${p}_mhb  mhb  ${p}_B    $out     ${p}_HT
+        mos  ${p}_m3n  m3n  $out      ${p}_S2  VSS
+        mos  ${p}_m3p  m3p  $out      ${p}_S2  VIN
     }
 }
 
@@ -471,8 +474,8 @@ row {
 }
 row {
     resistor zl1_rc rc  VIN zl1_X
-    mos  nd3pa     ndp       HOLD_N ZH     VIN
-    mos  nd3pb     ndp       HOLD_N HEN    VIN
+    mos  nd3pa     nd3p      HOLD_N ZH     VIN
+    mos  nd3pb     nd3p      HOLD_N HEN    VIN
     mos  nd3na     ndn       HOLD_N ZH     STACK3
     mos  nd3nb     ndn       STACK3 HEN    VSS
     mos  inv3p     inv3p     HOLD   HOLD_N VIN

@@ -38,7 +38,7 @@ xinv1ap   FIRE1   FIRE1_N VIN  VIN  sg13_lv_pmos w=6u   l=0.13u ng=3 m=1
 xinv1an   FIRE1   FIRE1_N VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=3 m=1
 xinv1bp   GATE1   FIRE1   VIN  VIN  sg13_lv_pmos w=14u  l=0.13u ng=7 m=1
 xswitch1  GATE1   FIRE1   SINK1 VSS sg13_lv_nmos w=20u  l=0.13u ng=10 m=1
-xsink1    SINK1   VSINK   VSS  VSS  sg13_lv_nmos w=72u  l=0.5u  ng=12 m=1
+xsink1    SINK1   VSINK   VSS  VSS  sg13_lv_nmos w=60u  l=0.5u  ng=10 m=1
 xmirror1  GATE1   GATE1   VIN  VIN  sg13_lv_pmos w=12u  l=0.13u ng=12 m=1
 
 * ------------------------------------------------------------------------------
@@ -54,7 +54,7 @@ xinv2ap   FIRE2   FIRE2_N VIN  VIN  sg13_lv_pmos w=8u   l=0.13u ng=4 m=1
 xinv2an   FIRE2   FIRE2_N VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=4 m=1
 xinv2bp   GATE2   FIRE2   VIN  VIN  sg13_lv_pmos w=18u  l=0.13u ng=9 m=1
 xswitch2  GATE2   FIRE2   SINK2 VSS sg13_lv_nmos w=26u  l=0.13u ng=13 m=1
-xsink2    SINK2   VSINK   VSS  VSS  sg13_lv_nmos w=96u  l=0.5u  ng=16 m=1
+xsink2    SINK2   VSINK   VSS  VSS  sg13_lv_nmos w=84u  l=0.5u  ng=14 m=1
 xmirror2  GATE2   GATE2   VIN  VIN  sg13_lv_pmos w=16u  l=0.13u ng=16 m=1
 
 * ------------------------------------------------------------------------------

@@ -13,77 +13,77 @@ C {devices/ipin.sym} 2000 -680 0 0 {name=p4 lab=INN}
 C {devices/ipin.sym} 2000 -640 0 0 {name=p5 lab=NBIAS}
 C {devices/opin.sym} 2000 -600 0 0 {name=p6 lab=OUT}
 T {bias} 0 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -650 0 0 {name=MNR l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -650 0 0 {name=MNR l=32u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -650 0 0 {name=l1 lab=NBIAS}
 C {devices/lab_pin.sym} 20 -680 0 0 {name=l2 lab=PB}
 C {devices/lab_pin.sym} 20 -620 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -650 0 0 {name=l4 lab=VSS}
-T {half the NBIAS diode's width at twice its length: about 1.3 uA} 60 -670 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MPB l=0.25u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half the NBIAS diode's width at four times its length: about 0.65 uA} 60 -670 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MPB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l5 lab=PB}
 C {devices/lab_pin.sym} 20 -530 0 0 {name=l6 lab=VIN}
 C {devices/lab_pin.sym} 20 -470 0 0 {name=l7 lab=PB}
 C {devices/lab_pin.sym} 20 -500 0 0 {name=l8 lab=VIN}
-T {two 0.5u/0.25u units, the reference of every PMOS source} 60 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -350 0 0 {name=MPN l=0.25u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one 0.5u/0.5u unit, the reference of every PMOS source} 60 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -350 0 0 {name=MPN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l9 lab=PB}
 C {devices/lab_pin.sym} 20 -380 0 0 {name=l10 lab=VIN}
 C {devices/lab_pin.sym} 20 -320 0 0 {name=l11 lab=NT}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l12 lab=VIN}
-T {two units: 1.15 uA into the NT diode} 60 -370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNT l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one unit into the NT diode} 60 -370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNT l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l13 lab=NT}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l14 lab=NT}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l16 lab=VSS}
-T {NMOS unit 2u/1u. Re-mirrored from NBIAS because an l 8u tail} 60 -220 0 0 0.15 0.15 {}
+T {NMOS unit 1u/1u. Re-mirrored from NBIAS because an l 8u tail} 60 -220 0 0 0.15 0.15 {}
 T {at the NBIAS gate voltage needs 0.33 V of VDS at slow} 60 -202 0 0 0.15 0.15 {}
 T {cascode gate, VIN less 0.13 V less one PMOS VGS} 500 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 -650 0 0 {name=RC w=0.5u l=235u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 -680 0 0 {name=l17 lab=VIN}
 C {devices/lab_pin.sym} 500 -620 0 0 {name=l18 lab=X}
-T {about 120 kohm at 1.15 uA: the load drains sit 0.13 V below VIN} 560 -670 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MCR l=0.3u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 120 kohm at 1.3 uA: the load drains sit 0.12 to 0.2 V below VIN at slow} 560 -670 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MCR l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 -500 0 0 {name=l19 lab=PC}
 C {devices/lab_pin.sym} 520 -530 0 0 {name=l20 lab=X}
 C {devices/lab_pin.sym} 520 -470 0 0 {name=l21 lab=PC}
 C {devices/lab_pin.sym} 520 -500 0 0 {name=l22 lab=VIN}
-T {two cascode units at 1.15 uA, the density of MCA and MCB at balance} 560 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -350 0 0 {name=MNC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrow and long, so that the load drains keep their VDS at slow} 560 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -350 0 0 {name=MNC l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 -350 0 0 {name=l23 lab=NT}
 C {devices/lab_pin.sym} 520 -380 0 0 {name=l24 lab=PC}
 C {devices/lab_pin.sym} 520 -320 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 520 -350 0 0 {name=l26 lab=VSS}
-T {one NMOS unit} 560 -370 0 0 0.15 0.15 {}
+T {two NMOS units} 560 -370 0 0 0.15 0.15 {}
 T {folded input stage} 1000 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MT l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MT l=1u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l27 lab=NT}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l28 lab=TAIL}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l30 lab=VSS}
-T {four NMOS units, 4.6 uA. Keeps 0.23 V of VDS} 1060 -220 0 0 0.15 0.15 {}
+T {nine NMOS units, about 6 uA. Keeps 0.25 V of VDS} 1060 -220 0 0 0.15 0.15 {}
 T {above saturation with INN at 0.72 V, slow, -40 C} 1060 -202 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -350 0 0 {name=MINP l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -350 0 0 {name=MINP l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -350 0 0 {name=l31 lab=INP}
 C {devices/lab_pin.sym} 1020 -380 0 0 {name=l32 lab=B}
 C {devices/lab_pin.sym} 1020 -320 0 0 {name=l33 lab=TAIL}
 C {devices/lab_pin.sym} 1020 -350 0 0 {name=l34 lab=VSS}
 T {wide and short for gm in weak inversion and} 1060 -370 0 0 0.15 0.15 {}
 T {a low VGS, so the tail keeps its headroom} 1060 -352 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -350 0 0 {name=MINN l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -350 0 0 {name=MINN l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -350 0 0 {name=l35 lab=INN}
 C {devices/lab_pin.sym} 1420 -380 0 0 {name=l36 lab=A}
 C {devices/lab_pin.sym} 1420 -320 0 0 {name=l37 lab=TAIL}
 C {devices/lab_pin.sym} 1420 -350 0 0 {name=l38 lab=VSS}
-T {matches MINP} 1460 -370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -650 0 0 {name=MLA l=0.25u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches MINP. 8 um2 a side for about 2 mV of offset} 1460 -370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -650 0 0 {name=MLA l=0.5u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -650 0 0 {name=l39 lab=PB}
 C {devices/lab_pin.sym} 1420 -680 0 0 {name=l40 lab=VIN}
 C {devices/lab_pin.sym} 1420 -620 0 0 {name=l41 lab=A}
 C {devices/lab_pin.sym} 1420 -650 0 0 {name=l42 lab=VIN}
-T {eight PMOS units: half the tail plus the fold.} 1460 -670 0 0 0.15 0.15 {}
-T {Short for a small node capacitance} 1460 -652 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -650 0 0 {name=MLB l=0.25u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {nine PMOS units, as many as the tail, so that} 1460 -670 0 0 0.15 0.15 {}
+T {the fold keeps current at the idle input} 1460 -652 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -650 0 0 {name=MLB l=0.5u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -650 0 0 {name=l43 lab=PB}
 C {devices/lab_pin.sym} 1020 -680 0 0 {name=l44 lab=VIN}
 C {devices/lab_pin.sym} 1020 -620 0 0 {name=l45 lab=B}
@@ -101,25 +101,32 @@ C {devices/lab_pin.sym} 1020 -530 0 0 {name=l52 lab=B}
 C {devices/lab_pin.sym} 1020 -470 0 0 {name=l53 lab=OB}
 C {devices/lab_pin.sym} 1020 -500 0 0 {name=l54 lab=VIN}
 T {matches MCA} 1060 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -50 0 0 {name=MMA l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -500 0 0 {name=MCL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -500 0 0 {name=l91 lab=PC}
+C {devices/lab_pin.sym} 1820 -530 0 0 {name=l92 lab=OA}
+C {devices/lab_pin.sym} 1820 -470 0 0 {name=l93 lab=VSS}
+C {devices/lab_pin.sym} 1820 -500 0 0 {name=l94 lab=VIN}
+T {holds OA one PMOS threshold above PC while OUT is high,} 1860 -520 0 0 0.15 0.15 {}
+T {so the release starts nearer the trip point} 1860 -502 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -50 0 0 {name=MMA l=0.8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -50 0 0 {name=l55 lab=OB}
 C {devices/lab_pin.sym} 1420 -80 0 0 {name=l56 lab=OA}
 C {devices/lab_pin.sym} 1420 -20 0 0 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 1420 -50 0 0 {name=l58 lab=VSS}
-T {small mirror: its gate and drain load the slow nodes} 1460 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -50 0 0 {name=MMB l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long for matching, narrow for a small OB capacitance} 1460 -70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -50 0 0 {name=MMB l=0.8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -50 0 0 {name=l59 lab=OB}
 C {devices/lab_pin.sym} 1020 -80 0 0 {name=l60 lab=OB}
 C {devices/lab_pin.sym} 1020 -20 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 1020 -50 0 0 {name=l62 lab=VSS}
 T {matches MMA} 1060 -70 0 0 0.15 0.15 {}
 T {hysteresis, steered by the output} 0 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MHT l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MHT l=3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l63 lab=NT}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l64 lab=HT}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l66 lab=VSS}
-T {minimum width: 0.6 mV at slow, 2.2 mV at typical, 5 mV at fast} 60 180 0 0 0.15 0.15 {}
+T {long, so its share of the tail falls when hot: 7 mV at every corner} 60 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=MHB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 50 0 0 {name=l71 lab=OUT}
 C {devices/lab_pin.sym} 420 20 0 0 {name=l72 lab=B}
