@@ -9,7 +9,7 @@
 # W and L in um, NG fingers, drawn as PIECES parallel devices of NG/PIECES
 # fingers each. The pieces of the input pair are interleaved A B B A.
 #                  kind   W      L      NG    PIECES
-set size(mnr)     {nmos   0.5    32     1     1}
+set size(mnr)     {nmos   0.5    16     1     1}
 set size(mpb)     {pmos   0.5    0.5    1     1}
 set size(mpn)     {pmos   0.5    0.5    1     1}
 set size(mnt)     {nmos   1      1      1     1}
@@ -417,7 +417,7 @@ proc resistor_wiring {labels nf x0 y0 ends var} {
 proc comparator {p inp inn out} {
     # Bias devices left, the pair under the A and B ends of the row above
     row {
-        mos  ${p}_mnr  mnr  ${p}_PB   NBIAS    VSS
+        mos  ${p}_mnr  mnr  ${p}_PB   NBIAS    ${p}_PBS
         mos  ${p}_mpb  mpb  ${p}_PB   ${p}_PB  VIN
         mos  ${p}_mpn  mpn  ${p}_NT   ${p}_PB  VIN
         mos  ${p}_mnt  mnt  ${p}_NT   ${p}_NT  VSS
@@ -428,9 +428,9 @@ proc comparator {p inp inn out} {
         mos  ${p}_mnc  mnc  ${p}_PC   ${p}_NT  VSS
     }
 
-    # Side A, second stage, mirror, side B and the output last. OA is the
-    # only high-impedance node of the first stage, so its devices sit
-    # together and its tracks stay short.
+    # Side A, second stage, mirror, side B, the output and the lower half
+    # of the bias device. OA is the only high-impedance node of the first
+    # stage, so its devices sit together and its tracks stay short.
     row {
         mos  ${p}_mla  mla  ${p}_A    ${p}_PB  VIN
         mos  ${p}_mca  mca  ${p}_OA   ${p}_PC  ${p}_A
@@ -444,6 +444,7 @@ proc comparator {p inp inn out} {
         mos  ${p}_mhb  mhb  ${p}_B    $out     ${p}_HT
         mos  ${p}_m3n  m3n  $out      ${p}_S2  VSS
         mos  ${p}_m3p  m3p  $out      ${p}_S2  VIN
+        mos  ${p}_mns  mnr  ${p}_PBS  NBIAS    VSS
     }
 }
 

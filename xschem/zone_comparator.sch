@@ -13,12 +13,18 @@ C {devices/ipin.sym} 2000 -680 0 0 {name=p4 lab=INN}
 C {devices/ipin.sym} 2000 -640 0 0 {name=p5 lab=NBIAS}
 C {devices/opin.sym} 2000 -600 0 0 {name=p6 lab=OUT}
 T {bias} 0 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -650 0 0 {name=MNR l=32u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -650 0 0 {name=MNR l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -650 0 0 {name=l1 lab=NBIAS}
 C {devices/lab_pin.sym} 20 -680 0 0 {name=l2 lab=PB}
-C {devices/lab_pin.sym} 20 -620 0 0 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 -620 0 0 {name=l3 lab=PBS}
 C {devices/lab_pin.sym} 20 -650 0 0 {name=l4 lab=VSS}
-T {half the NBIAS diode's width at four times its length: about 0.65 uA} 60 -670 0 0 0.15 0.15 {}
+T {with MNS in series, half the NBIAS diode's width at four times its length: about 0.65 uA} 60 -670 0 0 0.15 0.15 {}
+T {two halves, so that each fits a row of the layout} 60 -652 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -650 0 0 {name=MNS l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -320 -650 0 0 {name=l95 lab=NBIAS}
+C {devices/lab_pin.sym} -280 -680 0 0 {name=l96 lab=PBS}
+C {devices/lab_pin.sym} -280 -620 0 0 {name=l97 lab=VSS}
+C {devices/lab_pin.sym} -280 -650 0 0 {name=l98 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MPB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l5 lab=PB}
 C {devices/lab_pin.sym} 20 -530 0 0 {name=l6 lab=VIN}
