@@ -259,13 +259,13 @@ table gives its cause and the fix that was made.
      - Its thread count follows --density_thr
      - scripts/drc.sh passes --density_thr 1 and judges the report, not the
        exit status
-   * - The extracted droop response was 5.05 to 5.80 ns against 3 ns
-       (schematic 2.81 ns at typical) (still open)
+   * - The extracted droop response of the first drawing was 5.05 to
+       5.80 ns against 3 ns (schematic 2.81 ns at typical)
      - Wiring capacitance of 6 to 9 fF on the comparator's second-stage
        nodes OA, OB and S2, which microamps drive. With all wire
        capacitance removed from the extracted deck it gave 2.51 ns
      - Placement and track order brought typical from 7.3 to 5.05 ns. The
-       rest needs more second-stage current
+       rest is open (last row)
    * - ZL fired 10.5 mV below VL at fast, which cost 1 ns of the HOLD and
        droop delays
      - MHA put the hysteresis current on A while OUT was low, so the whole
@@ -280,6 +280,48 @@ table gives its cause and the fix that was made.
      - With the trip at the mirror level, OA must fall further on release
      - The inverter second stage is kept
    * - Zone comparator input offset sigma of 8 to 11 mV (20 samples at
-       typical and slow) (still open)
-     - The minimum-size 0.3 by 0.3 um mirror and short loads
-     - Being reworked with the second stage
+       typical and slow)
+     - The threshold moves 10 mV per 10 mV of pair threshold, 8.1 to 8.6 mV
+       for the loads and about 2 mV for the mirror. A 4 by 0.5 um pair,
+       1 um2 loads and a 0.3 by 0.3 um mirror made 8 to 10 mV
+     - A 16 by 0.5 um pair in four fingers a side, loads at l 0.5 um and a
+       0.3 by 0.8 um mirror: 3.4 to 5.6 mV (20 samples, typical and slow,
+       schematic)
+   * - Zone comparator hysteresis of 0.6 mV at slow and 5 mV at fast
+     - A minimum-width MHT whose share of the tail moves with narrow-width
+       effects
+     - MHT of 1.5 by 3 um, whose share of the tail falls when hot: 6.8 to
+       7.4 mV at every corner
+   * - Zone comparator loads 30 to 40 mV into triode at slow after the
+       change to l 0.5 um
+     - A higher saturation voltage under the same cascode gate
+     - MCR of 0.3 by 0.6 um lowers PC, and the loads sit at about 0 mV
+   * - HOLD release of 3.1 ns at typical and 3.3 ns at fast after the
+       offset sizing
+     - While fired, OA rises to node A, about VIN less 40 mV, and the
+       longer mirror discharges it more slowly
+     - MCL clamps OA one PMOS threshold above PC while fired: 2.93 and
+       2.94 ns on the schematic
+   * - Group currents 2.1 times higher at fast than at slow, whatever the
+       sink width
+     - At slow, 0.9 V the mirror diode, switch and sink leave the sink in
+       triode, while at fast it is saturated
+     - Sinks of 60 and 84 um keep 1.61 and 2.22 mA at slow, -40 C (1.56 and
+       2.21 mA at 125 C) and give 3.36 and 5.59 mA at fast. The aim of 2.5
+       and 3.5 mA at fast was not reached within the switched mirror
+   * - The droop bench stopped under the droop path configuration with
+       "unknown subckt" for the power array
+     - The bench gained the netlisted power array as HOLD's load, and the
+       configuration listed the drawn droop path alone
+     - The power array is listed with its schematic and no layout, so the
+       droop row is also judged on the schematic until the array is drawn
+   * - Extracted droop response of 4.9 to 5.8 ns against 3 ns (schematic
+       2.68 to 3.08 ns) (still open)
+     - OA is the one high-impedance node, and it must swing from about 0 V
+       to the second-stage trip while the current that charges it grows
+       from zero at gm times 10 mV/ns. With 6 fF of wire it alone takes 2.5
+       to 3 ns, and 12 to 21 fF on A, B, S2 and TAIL add about 1 ns
+     - None yet. Five recorded attempts (current scaling, a lower trip, a
+       current-mirror second stage, an idle clamp on OA, feed-forward
+       capacitors) did not reach 3 ns within 15 uA. The next step is a
+       compact, hand-placed comparator layout or a change of architecture

@@ -68,9 +68,12 @@ project, the entry names the later work, which is also on signoff/pending.
      - medium
      - Current-source first-stage loads within 0.15 V of VIN and a threshold
        that keeps 80 mV above saturation at both crossings
-     - droop_response bench (10 mV/ns ramp) at every corner: ZL delay 2.48 ns
-       at slow and 3.43 ns at fast; headroom of the tail and pair at least
-       0.23 V above saturation at slow, -40 C
+     - droop_response bench (10 mV/ns ramp) at every corner: ZL delay 2.39 ns
+       at slow and 2.88 ns at fast on the schematic of the revised
+       comparator. Operating point: the tail at VL1 keeps 254 mV above
+       saturation at slow and 400 mV at fast, the pair at VH 211 and 233 mV.
+       At the fast, 0.9 V, 125 C crossing the pair at VH is 79 mV out of
+       saturation (the first comparator was 64 mV out), which stays open
    * - R6
      - Gate-level quiescent run of the whole sequence would take over 100 CPU
        minutes
@@ -254,15 +257,18 @@ were built. Each finding below is carried by the bench named beside it.
        3 mA
      - medium
      - HOLD release of 3 ns or less at typical and fast: a wider hold
-       driver on the release edge. The schematic gives 2.75 and 2.85 ns
+       driver on the release edge and a clamp on OA in the zone comparator.
+       The schematic gives 2.93 and 2.94 ns. The extracted layout gives 5.41
+       and 5.39 ns, so the row stays open with the droop row
      - droop_response prints hold_release_ns with the power array and its
        80 unit gates as the load (project row hold_release)
    * - H3
      - On a release the second HOLD peak reaches +98 mV at typical
      - medium
-     - HOLD set of 3.4 ns or less at typical and fast (2.51 and 2.84 ns on
-       the schematic). ZH is the same cell with the same bias as ZL. The
-       release peak is judged on every HOLD cycle
+     - HOLD set of 3.4 ns or less at typical and fast (2.60 and 2.90 ns on
+       the schematic, 4.59 and 4.97 ns extracted, open). ZH is the same cell
+       with the same bias as ZL. The release peak is judged on every HOLD
+       cycle
      - droop_response hold_set_ns (project row hold_set); load_release
        release_peak_after_mv against 90 mV (project row release_peak_hold)
        at every corner; logic bench release cases
