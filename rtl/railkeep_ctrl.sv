@@ -291,7 +291,7 @@ module railkeep_ctrl (
     logic              majority, move_up, move_down, turn, blocked;
     logic [8:0]        step_use;
     logic [10:0]       origin, centre;
-    logic              crossed, finish;
+    logic              crossed, finish, start_relock;
     logic [9:0]        middle;
     logic [11:0]       midpoint, reach;
     logic [3:0]        trial_bit;
@@ -359,6 +359,7 @@ module railkeep_ctrl (
         centre      = level;
         reach       = {1'b0, level};
         crossed     = 1'b0;
+        start_relock = 1'b0;
         finish      = 1'b0;
         middle      = '0;
         undo        = '0;
@@ -506,17 +507,7 @@ module railkeep_ctrl (
                     last_valid_d = 1'b1;
                     code_d       = level_d;
                 end
-                if (low_event || high_event) begin
-                    state_d  = RELOCK;
-                    rising_d = low_event;
-                    leap_d   = 6'd1;
-                    blind_d  = '0;
-                    cleared_d = 1'b0;
-                    phase_d   = FLAGS;
-                    nudge_d   = '0;
-                    level_d  = level;
-                    code_d   = level;
-                end
+                start_relock = low_event || high_event;
             end
 
             // Fine tracking, one update every two cycles
@@ -596,18 +587,7 @@ module railkeep_ctrl (
                     end
                 end
 
-                if (low_event || high_event) begin
-                    state_d  = RELOCK;
-                    rising_d = low_event;
-                    leap_d   = 6'd1;
-                    blind_d  = '0;
-                    cleared_d = 1'b0;
-                    phase_d   = FLAGS;
-                    nudge_d   = '0;
-                    level_d  = level;
-                    code_d   = level;
-                    trim_d   = {cal_sign, cal_mag};
-                end
+                start_relock = low_event || high_event;
             end
 
             // Re-lock on the latched flags. The code moves away from the flag
@@ -727,6 +707,21 @@ module railkeep_ctrl (
 
             default: state_d = OFF;
         endcase
+
+        // A held zone flag in SEARCH or TRACK starts a re-lock from the
+        // present code, on the trim that CAL found
+        if (start_relock) begin
+            state_d   = RELOCK;
+            rising_d  = low_event;
+            leap_d    = 6'd1;
+            blind_d   = '0;
+            cleared_d = 1'b0;
+            phase_d   = FLAGS;
+            nudge_d   = '0;
+            level_d   = level;
+            code_d    = level;
+            trim_d    = {cal_sign, cal_mag};
+        end
     end
 
     // -------------------------------------------------------------------------
