@@ -188,32 +188,32 @@ module railkeep_bench;
             plant.vin            = 0.9;
             plant.unit_nominal   = 4.4e-6;
             plant.capacitance    = 220.0e-12;
-            plant.group1_nominal = 1.76e-3;
-            plant.group2_nominal = 2.33e-3;
-            plant.zone_delay     = 2.28;
-            plant.driver_delay   = 0.67;
+            plant.group1_nominal = 1.61e-3;
+            plant.group2_nominal = 2.22e-3;
+            plant.zone_delay     = 2.39;
+            plant.driver_delay   = 0.55;
             plant.hold_delay     = 1.13;
-            plant.hysteresis     = 0.6e-3;
+            plant.hysteresis     = 7.0e-3;
         end else if (corner == "fast") begin
             plant.vin            = 1.32;
             plant.unit_nominal   = 29.7e-6;
             plant.capacitance    = 180.0e-12;
-            plant.group1_nominal = 3.98e-3;
-            plant.group2_nominal = 6.43e-3;
+            plant.group1_nominal = 3.36e-3;
+            plant.group2_nominal = 5.59e-3;
             plant.zone_delay     = 2.88;
-            plant.driver_delay   = 0.30;
+            plant.driver_delay   = 0.26;
             plant.hold_delay     = 0.33;
-            plant.hysteresis     = 5.0e-3;
+            plant.hysteresis     = 7.0e-3;
         end else begin
             plant.vin            = 1.2;
             plant.unit_nominal   = 22.5e-6;
             plant.capacitance    = 200.0e-12;
-            plant.group1_nominal = 3.59e-3;
-            plant.group2_nominal = 5.62e-3;
-            plant.zone_delay     = 2.31;
-            plant.driver_delay   = 0.36;
+            plant.group1_nominal = 3.04e-3;
+            plant.group2_nominal = 4.92e-3;
+            plant.zone_delay     = 2.41;
+            plant.driver_delay   = 0.30;
             plant.hold_delay     = 0.43;
-            plant.hysteresis     = 2.4e-3;
+            plant.hysteresis     = 7.2e-3;
         end
     endtask
 
