@@ -325,3 +325,13 @@ table gives its cause and the fix that was made.
        current-mirror second stage, an idle clamp on OA, feed-forward
        capacitors) did not reach 3 ns within 15 uA. The next step is a
        compact, hand-placed comparator layout or a change of architecture
+   * - Release peak above the project's 40 mV row after a 3 to 0.1 mA
+       release at every corner (out of reach by analysis)
+     - VH is itself +40 mV, and ZH and HOLD can only act once VOUT has
+       crossed it, so the peak is VH plus the HOLD set delay times the
+       slew, about 14.5 mV/ns for 2.9 mA on 200 pF
+     - None within the row. Recorded attempts: without HOLD the first cut
+       peaked at 386 mV at typical; with HOLD on the logic bench plant and
+       the schematic delays the peak is 79 mV at typical and 92 mV at fast;
+       the plan's own budget for it is 90 mV on every HOLD cycle (project
+       row release_peak_hold). The 40 mV row stays printed and unmet
