@@ -179,9 +179,11 @@ it. All runs are on the schematic unless the row says extracted.
        trim did not remove them. The benches now place time points every
        0.1 ns through each decision (benches/decision_steps.spice)
      - A comparator seed sweep: 5 stops in 80 runs before, none in 80 with
-       the time points. regulate at slow, 1.32 V, 0.1 mA and the whole
-       sign-off run (every regulate, load_step and load_release run, with
-       the vmax count of each log)
+       the time points. regulate at slow, 1.32 V, 0.1 mA now runs to its end
+       (ripple 17.2 mV, settling 5.20 us), as do the other regulate runs and
+       load_step at slow and typical that ended in this revision's sign-off
+       run. Their remaining rppd warnings (0 to 14) all come from the first
+       Newton iterations of the operating point
    * - L2
      - offset_mc at slow, -40 C: samples 5, 16 and 50 stopped during CAL
      - high

@@ -99,8 +99,8 @@ and slow, schematic, `make mc BLOCK=zone N=20` on the schematic).
 The regulate runs not in the table (slow at 1.32 V and 3 mA, fast at 1.32 V
 and 0.1 mA, fast at 3 mA) and load_release had not finished when this
 revision's working time ended; load_step at fast stopped at its 45-minute
-time-out, which is now 90 minutes. The regulator runs that finished all
-completed: the stops of the first cut came at
+time-out, which is now 90 minutes. Every regulator run that ended in this
+revision ran to its end with no stop. The stops of the first cut came at
 near-balanced StrongARM decisions and are gone with time points every 0.1 ns
 through each decision (benches/decision_steps.spice). The rppd vmax warnings
 that remain (6 to 14 in typical runs) all come from the first Newton
