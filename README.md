@@ -69,9 +69,9 @@ revision. No model exists yet. Each row names the specification's limit.
 
 | Row                          | Limit          | Result                                   | Bench, where                                   | Status |
 |------------------------------|----------------|------------------------------------------|------------------------------------------------|--------|
-| VOUT mean error              | 15 mV          | 0.11 to 2.76 mV in 8 of 12 runs           | regulate, extracted droop path: typical (4), slow (3), fast 0.9 V 0.1 mA | met where run |
-| Ripple                       | 30 mV          | 19.5 mV typical and 17.2 mV slow at 1.32 V 0.1 mA, under 0.04 mV elsewhere | regulate, as above | met where run |
-| Settling from enable         | 10 us          | 2.82 to 5.20 us                           | regulate, as above                             | met where run |
+| VOUT mean error              | 15 mV          | 0.11 to 2.76 mV in 10 of 12 runs          | regulate, extracted droop path: typical (4), slow (4), fast 0.1 mA (2) | met where run |
+| Ripple                       | 30 mV          | 22.1 mV fast, 19.5 mV typical and 17.2 mV slow at 1.32 V 0.1 mA, under 0.04 mV elsewhere | regulate, as above | met where run |
+| Settling from enable         | 10 us          | 2.82 to 6.99 us                           | regulate, as above                             | met where run |
 | Zone flags after LOCKED      | 0              | 0                                         | regulate, as above                             | met where run |
 | VT during CAL                | 800 mV         | 799.5 to 799.7 mV                         | regulate, as above                             | reported |
 | Residual offset after trim   | 48 of 50       | 50 of 50 at -40 C and at 125 C, residual -3.24 to 2.40 mV | offset_mc, schematic with mismatch, slow, 0.9 V | met |
@@ -96,8 +96,7 @@ The droop response and HOLD delays on the extracted layout come from
 zone comparator's input offset sigma is 3.4 to 5.6 mV (20 samples at typical
 and slow, schematic, `make mc BLOCK=zone N=20` on the schematic).
 
-The regulate runs not in the table (slow at 1.32 V and 3 mA, fast at 1.32 V
-and 0.1 mA, fast at 3 mA) and load_release had not finished when this
+The regulate runs at fast and 3 mA and load_release had not finished when this
 revision's working time ended; load_step at fast stopped at its 45-minute
 time-out, which is now 90 minutes. Every regulator run that ended in this
 revision ran to its end with no stop. The stops of the first cut came at
