@@ -69,10 +69,10 @@ revision. No model exists yet. Each row names the specification's limit.
 
 | Row                          | Limit          | Result                                   | Bench, where                                   | Status |
 |------------------------------|----------------|------------------------------------------|------------------------------------------------|--------|
-| VOUT mean error              | 15 mV          | 0.11 to 2.76 mV in 10 of 12 runs          | regulate, extracted droop path: typical (4), slow (4), fast 0.1 mA (2) | met where run |
-| Ripple                       | 30 mV          | 22.1 mV fast, 19.5 mV typical and 17.2 mV slow at 1.32 V 0.1 mA, under 0.04 mV elsewhere | regulate, as above | met where run |
-| Settling from enable         | 10 us          | 2.82 to 6.99 us                           | regulate, as above                             | met where run |
-| Zone flags after LOCKED      | 0              | 0                                         | regulate, as above                             | met where run |
+| VOUT mean error              | 15 mV          | 0.11 to 3.43 mV in all 12 runs            | regulate, extracted droop path, 3 corners x 0.9/1.32 V x 0.1/3 mA | met |
+| Ripple                       | 30 mV          | 22.1 mV fast, 19.5 mV typical and 17.2 mV slow at 1.32 V 0.1 mA, under 0.04 mV elsewhere | regulate, as above | met |
+| Settling from enable         | 10 us          | 2.82 to 6.99 us                           | regulate, as above                             | met |
+| Zone flags after LOCKED      | 0              | 0 in all 12 runs                          | regulate, as above                             | met |
 | VT during CAL                | 800 mV         | 799.5 to 799.7 mV                         | regulate, as above                             | reported |
 | Residual offset after trim   | 48 of 50       | 50 of 50 at -40 C and at 125 C, residual -3.24 to 2.40 mV | offset_mc, schematic with mismatch, slow, 0.9 V | met |
 | Untrimmed offset (sigma)     | reported       | 6.79 mV at -40 C, 8.28 mV at 125 C        | offset_mc, as above                            | reported |
@@ -96,9 +96,9 @@ The droop response and HOLD delays on the extracted layout come from
 zone comparator's input offset sigma is 3.4 to 5.6 mV (20 samples at typical
 and slow, schematic, `make mc BLOCK=zone N=20` on the schematic).
 
-The regulate runs at fast and 3 mA and load_release had not finished when this
-revision's working time ended; load_step at fast stopped at its 45-minute
-time-out, which is now 90 minutes. Every regulator run that ended in this
+load_release had not finished when this revision's working time ended, and
+load_step at fast stopped at its 45-minute time-out, which is now 90
+minutes. Every regulator run that ended in this
 revision ran to its end with no stop. The stops of the first cut came at
 near-balanced StrongARM decisions and are gone with time points every 0.1 ns
 through each decision (benches/decision_steps.spice). The rppd vmax warnings
