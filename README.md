@@ -78,7 +78,7 @@ revision. No model exists yet. Each row names the specification's limit.
 | Untrimmed offset (sigma)     | reported       | 6.79 mV at -40 C, 8.28 mV at 125 C        | offset_mc, as above                            | reported |
 | Trim span, smaller side      | 40 mV          | 41.9 mV least over five crossings         | trim_span, schematic, crossings run            | met |
 | Whole sequence, typical      | regulated = 1  | 1                                         | load_step, extracted droop path, typical       | met |
-| Whole sequence, every corner | regulated = 1  | 1 at slow and typical, no figure at fast  | load_step, extracted droop path                | open: fast run timed out |
+| Whole sequence, every corner | regulated = 1  | 1 at slow and typical, no figure at fast  | load_step, extracted droop path                | open: fast run times out |
 | Undershoot, 0.4 to 3 mA      | 180 mV (120)   | 111.2 mV slow, 91.0 mV typical            | load_step, extracted droop path                | met where run |
 | Peak after the step (project)| 40 mV          | 26.5 mV slow, 28.9 mV typical             | load_step, extracted droop path                | met where run |
 | Recovery after the step (project) | 1.5 us    | 3.00 us slow, 1.79 us typical             | load_step, extracted droop path                | open |
@@ -96,9 +96,9 @@ The droop response and HOLD delays on the extracted layout come from
 zone comparator's input offset sigma is 3.4 to 5.6 mV (20 samples at typical
 and slow, schematic, `make mc BLOCK=zone N=20` on the schematic).
 
-load_release had not finished when this revision's working time ended, and
-load_step at fast stopped at its 45-minute time-out, which is now 90
-minutes. Every regulator run that ended in this
+load_release and quiescent were stopped at the end of this revision's
+working time, and load_step at fast does not finish within its 45-minute
+time-out. The spec stage of that sign-off run took 77 minutes on 8 cores. Every regulator run that ended in this
 revision ran to its end with no stop. The stops of the first cut came at
 near-balanced StrongARM decisions and are gone with time points every 0.1 ns
 through each decision (benches/decision_steps.spice). The rppd vmax warnings
