@@ -293,7 +293,7 @@ module railkeep_ctrl (
     logic [10:0]       origin, centre;
     logic              crossed, finish, start_relock;
     logic [9:0]        middle;
-    logic [11:0]       midpoint, reach;
+    logic [11:0]       midpoint;
     logic [3:0]        trial_bit;
     logic              low_seen, high_seen, low_event, high_event;
     logic              ahead, behind, deep, nudged;
@@ -357,7 +357,6 @@ module railkeep_ctrl (
         midpoint    = ({1'b0, bracket} + {1'b0, level_older}) >> 1;
         origin      = level;
         centre      = level;
-        reach       = {1'b0, level};
         crossed     = 1'b0;
         start_relock = 1'b0;
         finish      = 1'b0;
