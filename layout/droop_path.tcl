@@ -42,17 +42,17 @@ set size(inv1an)   {nmos  3      0.13   3     1}
 set size(inv1bp)   {pmos  14     0.13   7     1}
 set size(switch1)  {nmos  20     0.13   10    1}
 set size(sink1)    {nmos  60     0.5    10    1}
-set size(mirror1)  {pmos  12     0.13   12    1}
+set size(mirror1)  {pmos  12     0.13   6     1}
 set size(inv2ap)   {pmos  8      0.13   4     1}
 set size(inv2an)   {nmos  4      0.13   4     1}
 set size(inv2bp)   {pmos  18     0.13   9     1}
 set size(switch2)  {nmos  26     0.13   13    1}
 set size(sink2)    {nmos  84     0.5    14    1}
-set size(mirror2)  {pmos  16     0.13   16    1}
+set size(mirror2)  {pmos  16     0.13   8     1}
 set size(inv3p)    {pmos  6      0.13   3     1}
 set size(inv3n)    {nmos  6      0.13   3     1}
-set size(group1)   {pmos  88     0.13   88    2}
-set size(group2)   {pmos  116    0.13   116   2}
+set size(group1)   {pmos  88     0.13   44    2}
+set size(group2)   {pmos  116    0.13   58    2}
 
 # ------------------------------------------------------------------------------
 # Drawing rules

@@ -39,7 +39,7 @@ xinv1an   FIRE1   FIRE1_N VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=3 m=1
 xinv1bp   GATE1   FIRE1   VIN  VIN  sg13_lv_pmos w=14u  l=0.13u ng=7 m=1
 xswitch1  GATE1   FIRE1   SINK1 VSS sg13_lv_nmos w=20u  l=0.13u ng=10 m=1
 xsink1    SINK1   VSINK   VSS  VSS  sg13_lv_nmos w=60u  l=0.5u  ng=10 m=1
-xmirror1  GATE1   GATE1   VIN  VIN  sg13_lv_pmos w=12u  l=0.13u ng=12 m=1
+xmirror1  GATE1   GATE1   VIN  VIN  sg13_lv_pmos w=12u  l=0.13u ng=6 m=1
 
 * ------------------------------------------------------------------------------
 * Comp driver 2, fires group 2 on ZL1
@@ -55,7 +55,7 @@ xinv2an   FIRE2   FIRE2_N VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=4 m=1
 xinv2bp   GATE2   FIRE2   VIN  VIN  sg13_lv_pmos w=18u  l=0.13u ng=9 m=1
 xswitch2  GATE2   FIRE2   SINK2 VSS sg13_lv_nmos w=26u  l=0.13u ng=13 m=1
 xsink2    SINK2   VSINK   VSS  VSS  sg13_lv_nmos w=84u  l=0.5u  ng=14 m=1
-xmirror2  GATE2   GATE2   VIN  VIN  sg13_lv_pmos w=16u  l=0.13u ng=16 m=1
+xmirror2  GATE2   GATE2   VIN  VIN  sg13_lv_pmos w=16u  l=0.13u ng=8 m=1
 
 * ------------------------------------------------------------------------------
 * Hold driver, holds the array off on ZH
@@ -79,7 +79,9 @@ xinv3n    HOLD    HOLD_N VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=3 m=1
 * Each group mirrors the diode on its gate, so the switched sink sets its
 * current at typical and fast. At slow 0.9 V the diode cannot carry the sink
 * current and the gate falls near VSS, which sizes the widths for 1.5 and 2 mA.
-xgroup1   VOUT    GATE1   VIN  VIN  sg13_lv_pmos w=88u  l=0.13u ng=88 m=1
-xgroup2   VOUT    GATE2   VIN  VIN  sg13_lv_pmos w=116u l=0.13u ng=116 m=1
+* Groups and their diodes use the same 2 um fingers. The extraction gives one
+* device a finger, so 1 um fingers doubled the devices of every regulator run.
+xgroup1   VOUT    GATE1   VIN  VIN  sg13_lv_pmos w=88u  l=0.13u ng=44 m=1
+xgroup2   VOUT    GATE2   VIN  VIN  sg13_lv_pmos w=116u l=0.13u ng=58 m=1
 
 .ends droop_path
