@@ -26,7 +26,7 @@ GDS        := build/layout/droop_path.gds
 
 AT_FLAG    := $(if $(VIN),--at vdd=$(VIN)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist cosim sim mc crossings layout plot test pytest signoff clean
+.PHONY: all netlist cosim sim mc crossings layout plot curves datasheet test pytest signoff clean
 
 all: netlist cosim $(GDS)
 
@@ -86,6 +86,29 @@ crossings: all
 	signoff sim crossings/crossings.toml droop_response trim_span unit_spread load_step \
 	    --corner $(CROSSINGS) --out build/crossings -j $(JOBS) | tee build/crossings.log
 	$(PYTHON) scripts/crossings_table.py build/crossings.log doc/crossings_table.rst
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# Run folders of signoff sim and signoff run that the curves and the table
+# are drawn from (matplotlib is needed here only)
+REGULATE_RUN ?= build/runs/regulate/spec/regulate/typical_iload_3m_vdd_1.32
+STEP_RUN     ?= build/runs/load_step/spec/load_step/typical
+RELEASE_RUN  ?= build/runs/load_release/spec/load_release/typical
+OFFSET_RUN   ?= build/runs/offset_mc
+TRIM_RUN     ?= build/runs/trim_transfer/spec/trim_transfer/typical
+SIGNOFF_RUN  ?= build/signoff/elm-railkeep
+
+curves:
+	$(PYTHON) scripts/plot_curves.py startup $(REGULATE_RUN) doc/curve_startup.png
+	$(PYTHON) scripts/plot_curves.py step $(STEP_RUN) $(RELEASE_RUN) doc/curve_step.png
+	$(PYTHON) scripts/plot_curves.py offset $(OFFSET_RUN) doc/curve_offset.png
+	$(PYTHON) scripts/plot_curves.py trim $(TRIM_RUN) doc/curve_trim.png
+
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py $(SIGNOFF_RUN)/spec/values.csv \
+	    "the sign-off run (signoff run signoff/elm-railkeep.toml)" doc/electrical.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -335,3 +335,35 @@ table gives its cause and the fix that was made.
        the schematic delays the peak is 79 mV at typical and 92 mV at fast;
        the plan's own budget for it is 90 mV on every HOLD cycle (project
        row release_peak_hold). The 40 mV row stays printed and unmet
+   * - One regulate run took 24 to 30 CPU minutes and one load_step about
+       44 in the sign-off run, load_step at fast did not end within its
+       45-minute time-out, and the whole CI run did not end within two
+       hours
+     - Three causes. ngspice cuts the truncation-error tolerance from 7 to
+       1 in any deck that holds an XSPICE device ("Reducing trtol to 1 for
+       xspice 'A' devices"), and the d_cosim controller is one. The
+       decision steps put a breakpoint every 0.1 ns for 3 ns after each
+       CMPCLK rise. The extraction gives one device a finger, and the comp
+       groups and their diodes had 1 um fingers (520 extracted devices in
+       the droop path)
+     - ``set xtrtol=7`` in the sign-off configuration's [spice] init,
+       decision-step vertices every 0.25 ns, and 2 um group fingers (404
+       extracted devices, LVS and the layout fault unchanged). The first
+       microsecond of regulate at typical, 1.32 V, 3 mA took over 300 CPU s
+       before and 143 CPU s after, alone on the machine. The whole run at
+       that point gives the same figures as before (vout_error 1.0318
+       against 1.0316 mV, settling 3.5493 against 3.5491 us, trim -1, no
+       zone event) in 20 minutes (about 17 CPU minutes) with ten runs
+       sharing eight cores, and load_step at fast ends in 33 minutes (about
+       27 CPU minutes)
+   * - After the 0.4 to 3 mA step at fast, VOUT swings from 690 to 854 mV
+       for 1.4 us (peak after the step 54.5 mV against the project's 40 mV,
+       recovery 1.79 us), extracted droop path
+     - The comp groups give 3.4 and 5.6 mA at fast against a 2.6 mA step,
+       so they raise VOUT by some 30 mV/ns, and the extracted zone
+       comparators release about 5 ns after VOUT recrosses VL1. VOUT then
+       passes VH, HOLD fires, and the groups and HOLD fire in turn, about
+       25 ns a cycle, until the re-lock lands
+     - None yet. A faster zone comparator (the open droop response row) or
+       group currents that track the corner would end it; the row stays on
+       the pending list with its figure

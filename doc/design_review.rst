@@ -223,10 +223,13 @@ it. All runs are on the schematic unless the row says extracted.
      - CPU time: regulate 12 and load_step 17 CPU minutes against budgets
        of 5 and 8
      - medium
-     - Open. A whole-regulator run now costs about 2.5 times more a time
-       point with the revised zone comparator than with the first one
-       (1.5 us of load_step: 380 against 151 CPU s on the same netlist)
+     - Partly fixed. ngspice's trtol of 1 for decks with XSPICE devices is
+       set back to 7 (xtrtol in the sign-off configuration), the decision
+       steps are sparser and the comp groups have half the extracted
+       devices. regulate takes about 17 CPU minutes and load_step about 27,
+       still over the budgets of 5 and 8, so the row stays open
      - The README records the CPU time of each bench from the sign-off run
+       (pending item ci_time)
 
 4. Findings on the high-side change
 ===================================
