@@ -11,6 +11,9 @@ TEMP       ?=
 BLOCK      ?= cmp
 N          ?= 50
 JOBS       ?= 2
+SAMPLES    ?= 2000
+DRAWS      ?= 8
+SEED       ?= 1
 
 LEAVES     := ref_ladder bias zone_comparator strongarm power_array c_out
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
@@ -26,7 +29,7 @@ GDS        := build/layout/droop_path.gds
 
 AT_FLAG    := $(if $(VIN),--at vdd=$(VIN)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist cosim sim mc crossings layout plot test pytest signoff clean
+.PHONY: all netlist cosim sim mc crossings model yield layout plot test pytest signoff clean
 
 all: netlist cosim $(GDS)
 
@@ -86,6 +89,30 @@ crossings: all
 	signoff sim crossings/crossings.toml droop_response trim_span unit_spread load_step \
 	    --corner $(CROSSINGS) --out build/crossings -j $(JOBS) | tee build/crossings.log
 	$(PYTHON) scripts/crossings_table.py build/crossings.log doc/crossings_table.rst
+
+# ------------------------------------------------------------------------------
+# Event-driven model
+# ------------------------------------------------------------------------------
+
+# The model bench at one corner, model and transistor undershoot side by side
+model: all
+	rm -rf build/model/$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	$(PYTHON) -m railkeep.model compare build/model/$(CORNER)
+
+# Lock and droop yield at VIN 0.9 V. The block decks run once without
+# mismatch for the parameters and DRAWS times with it for the sigmas, and the
+# transistor step is left out of both.
+YIELD_CORNERS := typical,slow,fast
+
+yield: all
+	rm -rf build/yield
+	SIGNOFF_COMPARE=0 signoff sim $(CONFIG) model --corner $(YIELD_CORNERS) --at vdd=0.9 \
+	    --out build/yield/nominal -j $(JOBS)
+	signoff sim $(CONFIG) model --corner $(YIELD_CORNERS) --at vdd=0.9 --samples $(DRAWS) \
+	    --out build/yield/mismatch -j $(JOBS)
+	$(PYTHON) -m railkeep.model yield --nominal build/yield/nominal --mismatch build/yield/mismatch \
+	    --samples $(SAMPLES) --seed $(SEED) | tee build/yield/yield.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
