@@ -104,15 +104,16 @@ model: all
 # mismatch for the parameters and DRAWS times with it for the sigmas, and the
 # transistor step is left out of both.
 YIELD_CORNERS := typical,slow,fast
+YIELD_OUT     ?= build/yield
 
 yield: all
-	rm -rf build/yield
-	SIGNOFF_COMPARE=0 signoff sim $(CONFIG) model --corner $(YIELD_CORNERS) --at vdd=0.9 \
-	    --out build/yield/nominal -j $(JOBS)
-	signoff sim $(CONFIG) model --corner $(YIELD_CORNERS) --at vdd=0.9 --samples $(DRAWS) \
-	    --out build/yield/mismatch -j $(JOBS)
-	$(PYTHON) -m railkeep.model yield --nominal build/yield/nominal --mismatch build/yield/mismatch \
-	    --samples $(SAMPLES) --seed $(SEED) | tee build/yield/yield.txt
+	rm -rf $(YIELD_OUT)
+	signoff sim $(CONFIG) model_blocks --corner $(YIELD_CORNERS) --at vdd=0.9 \
+	    --out $(YIELD_OUT)/nominal -j $(JOBS)
+	signoff sim $(CONFIG) model_blocks --corner $(YIELD_CORNERS) --at vdd=0.9 --samples $(DRAWS) \
+	    --out $(YIELD_OUT)/mismatch -j $(JOBS)
+	$(PYTHON) -m railkeep.model yield --nominal $(YIELD_OUT)/nominal --mismatch $(YIELD_OUT)/mismatch \
+	    --samples $(SAMPLES) --seed $(SEED) | tee $(YIELD_OUT)/yield.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -7,7 +7,7 @@ then the warm-start load step on transistors and in the model.
 Run by signoff as a command bench, with the corner's header and cells in
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST. It prints the parameters and the two
 undershoots as ``name = number`` lines, and undershoot_error_pct last. With
-SIGNOFF_COMPARE=0, or in a mismatch sample, it stops after the parameters.
+--blocks, or in a mismatch sample, it stops after the parameters.
 A simulation that fails, or a figure it can't take, ends the run non-zero.
 """
 
@@ -342,7 +342,11 @@ def transistor_step(folder, vdd, code):
 # Command line
 # ------------------------------------------------------------------------------
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--blocks"]):
+        print(f"model_bench: unknown arguments {' '.join(argv)}", file=sys.stderr)
+        return 1
     try:
         folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -354,7 +358,7 @@ def main():
         print(f"model_bench: signoff environment incomplete ({error})", file=sys.stderr)
         return 1
     sample = os.environ.get("SIGNOFF_SEED", "") != ""
-    compare = os.environ.get("SIGNOFF_COMPARE", "1") not in ("0", "0.0") and not sample
+    compare = argv != ["--blocks"] and not sample
     figures = {}
 
     try:
