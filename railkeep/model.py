@@ -598,6 +598,8 @@ def command_yield(args):
         parameters = Parameters.load(path)
         for name, value in mismatch_sigmas(samples).items():
             setattr(parameters, name, value)
+        if args.zone_sigma_mv is not None:
+            parameters.zone_sigma = args.zone_sigma_mv * 1e-3
         result = run_yield(parameters, args.samples, args.seed)
         print(f"{corner}: VIN {parameters.vin:.2f} V, {len(samples)} mismatch samples, "
               f"unit {100 * parameters.unit_sigma:.2f} %, zone {1e3 * parameters.zone_sigma:.2f} mV, "
@@ -630,6 +632,8 @@ def main(argv=None):
     run.add_argument("--mismatch", required=True, help="signoff sim folder of the model bench with samples")
     run.add_argument("--samples", type=int, default=2000)
     run.add_argument("--seed", type=int, default=1)
+    run.add_argument("--zone-sigma-mv", type=float, default=None,
+                     help="zone threshold sigma in place of the samples' own, for a sensitivity run")
     compare = commands.add_parser("compare", help="model and transistor undershoot side by side")
     compare.add_argument("folder")
     args = parser.parse_args(argv)

@@ -1,14 +1,10 @@
 # ------------------------------------------------------------------------------
 # model_bench.py        Model parameters from block decks, model against transistors
 # ------------------------------------------------------------------------------
-"""Model bench: block decks at the corner, the model's parameters from them,
-then the warm-start load step on transistors and in the model.
-
-Run by signoff as a command bench, with the corner's header and cells in
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST. It prints the parameters and the two
-undershoots as ``name = number`` lines, and undershoot_error_pct last. With
---blocks, or in a mismatch sample, it stops after the parameters.
-A simulation that fails, or a figure it can't take, ends the run non-zero.
+"""Runs under signoff as a command bench, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. With --blocks, or in a mismatch sample, it stops after the
+model's parameters and leaves out the transistor step. Any failed simulation
+or figure it cannot take ends the run non-zero.
 """
 
 import json
