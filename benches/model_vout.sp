@@ -228,17 +228,18 @@ wrdata model_groups_off.dat groups_off
 * ------------------------------------------------------------------------------
 
 * Each sweep starts from the state the one before left, so the two show the
-* hysteresis
+* hysteresis. The sweeps pass VIN at 0.9 V, because with mismatch ZH can trip
+* above 0.88 V there
 alter vzen dc = 0
 alter vh_src dc = 0.84
 alter vl_src dc = 0.76
 alter vl1_src dc = 0.72
-dc vout 0.68 0.88 0.5m
+dc vout 0.68 0.98 0.5m
 let zh_up = v(ZH)
 let zl_up = v(ZL)
 let zl1_up = v(ZL1)
 wrdata model_zone_up.dat zh_up zl_up zl1_up
-dc vout 0.88 0.68 -0.5m
+dc vout 0.98 0.68 -0.5m
 let zh_down = v(ZH)
 let zl_down = v(ZL)
 let zl1_down = v(ZL1)

@@ -79,7 +79,8 @@ class Parameters:
     trim_step: float = 3e-3       # V a trim code
     supply_resistance: float = 1.0
     unit_sigma: float = 0.0       # share, one unit's current
-    zone_sigma: float = 0.0       # V, one comparator's threshold
+    zone_sigma: float = 0.0       # V, ZL and ZL1 thresholds
+    zh_sigma: float = 0.0         # V, ZH threshold
     group_sigma: float = 0.0      # share, one group's current
     cmp_sigma: float = 0.0        # V, StrongARM offset before trim
 
@@ -219,7 +220,8 @@ class Sample:
     def draw(cls, parameters, generator):
         return cls(fine=1 + parameters.unit_sigma * generator.standard_normal(64),
                    coarse=1 + parameters.unit_sigma * generator.standard_normal(16),
-                   zone=parameters.zone_sigma * generator.standard_normal(3),
+                   zone=np.array([parameters.zh_sigma, parameters.zone_sigma, parameters.zone_sigma])
+                   * generator.standard_normal(3),
                    group=1 + parameters.group_sigma * generator.standard_normal(2),
                    cmp_offset=parameters.cmp_sigma * generator.standard_normal(),
                    noise_seed=int(generator.integers(1 << 31)))
@@ -528,22 +530,25 @@ DROOP_LIMITS = (180e-3, 120e-3)
 
 def mismatch_sigmas(samples):
     """Sigmas of the model's mismatch from the model bench's mismatch samples:
-    within a sample for the units, across samples for the rest. The three zone
-    comparators are one cell, so their offsets are pooled, and so are the
-    two groups' shares."""
+    within a sample for the units, across samples for the rest. ZL and ZL1
+    are one cell at nearly one input level, so their offsets are pooled, and
+    so are the two groups' shares. ZH sits near VIN at 0.9 V and spreads far
+    more, so it has its own."""
     if len(samples) < 3:
         raise ModelError(f"{len(samples)} mismatch samples, at least 3 needed")
     try:
         unit = np.mean([s["fine_unit_sigma_pct"] for s in samples]) / 100
         zone = np.sqrt(np.mean([np.var([s[f"{name}_set_mv"] for s in samples], ddof=1)
-                                for name in ("zh", "zl", "zl1")])) / 1e3
+                                for name in ("zl", "zl1")])) / 1e3
+        high = np.std([s["zh_set_mv"] for s in samples], ddof=1) / 1e3
         group = np.sqrt(np.mean([np.var([s[f"group{g}_dc_ma"] for s in samples], ddof=1)
                                  / np.mean([s[f"group{g}_dc_ma"] for s in samples]) ** 2
                                  for g in (1, 2)]))
         cmp = np.std([s["cmp_offset_mv"] for s in samples], ddof=1) / 1e3
     except KeyError as error:
         raise ModelError(f"a mismatch sample lacks {error}")
-    return dict(unit_sigma=float(unit), zone_sigma=float(zone), group_sigma=float(group), cmp_sigma=float(cmp))
+    return dict(unit_sigma=float(unit), zone_sigma=float(zone), zh_sigma=float(high),
+                group_sigma=float(group), cmp_sigma=float(cmp))
 
 
 def run_yield(parameters, count, seed):
@@ -602,7 +607,8 @@ def command_yield(args):
             parameters.zone_sigma = args.zone_sigma_mv * 1e-3
         result = run_yield(parameters, args.samples, args.seed)
         print(f"{corner}: VIN {parameters.vin:.2f} V, {len(samples)} mismatch samples, "
-              f"unit {100 * parameters.unit_sigma:.2f} %, zone {1e3 * parameters.zone_sigma:.2f} mV, "
+              f"unit {100 * parameters.unit_sigma:.2f} %, ZL and ZL1 {1e3 * parameters.zone_sigma:.2f} mV, "
+              f"ZH {1e3 * parameters.zh_sigma:.2f} mV, "
               f"group {100 * parameters.group_sigma:.2f} %, StrongARM {1e3 * parameters.cmp_sigma:.2f} mV")
         for name, value in result.items():
             print(f"  {name} = {value:.6g}")

@@ -219,12 +219,13 @@ def test_missing_and_garbled_parameters(tmp_path):
 
 
 def test_mismatch_sigmas_from_samples():
-    samples = [dict(fine_unit_sigma_pct=pct, zh_set_mv=840 + a, zl_set_mv=760 - a, zl1_set_mv=720 + a,
+    samples = [dict(fine_unit_sigma_pct=pct, zh_set_mv=840 + 2 * a, zl_set_mv=760 - a, zl1_set_mv=720 + a,
                     group1_dc_ma=2.0 + b, group2_dc_ma=4.0 + 2 * b, cmp_offset_mv=c)
                for pct, a, b, c in ((2.0, -4, -0.1, 3), (4.0, 0, 0.0, -3), (3.0, 4, 0.1, 0))]
     sigmas = model.mismatch_sigmas(samples)
     assert sigmas["unit_sigma"] == pytest.approx(0.03)
     assert sigmas["zone_sigma"] == pytest.approx(4e-3)
+    assert sigmas["zh_sigma"] == pytest.approx(8e-3)
     assert sigmas["group_sigma"] == pytest.approx(0.05)
     assert sigmas["cmp_sigma"] == pytest.approx(3e-3)
     with pytest.raises(ModelError, match="at least 3"):
