@@ -367,3 +367,18 @@ table gives its cause and the fix that was made.
      - None yet. A faster zone comparator (the open droop response row) or
        group currents that track the corner would end it; the row stays on
        the pending list with its figure
+   * - ZH comparator at fast process and VIN 0.9 V with mismatch: in 2 of
+       5 samples it never trips below 0.98 V, and the other 3 trip at 825
+       to 882 mV (model bench block runs, make yield)
+     - The NMOS pair at VH (0.84 V) sits close to VIN at 0.9 V, so its
+       tail and loads run short of headroom once the pair's threshold
+       moves. Without mismatch the trip stays near VH
+     - None yet. The fast yield is computed from the 3 samples that trip
+       and stays on the pending list. The ZH pair's headroom at 0.9 V
+       must be rechecked with mismatch
+   * - A warm start at typical and fast swings VOUT between 0.75 and 0.84 V
+       for about 2 us before LOCKED (code 7 to 15 against a balance of 22)
+     - The first search move of 32 units after a preset is larger than
+       the whole 0.5 mA load, so the comp groups and HOLD take turns
+     - None yet. The model shows the same swing. The model bench's
+       transistor step starts 2.5 us after enable, after the swing
