@@ -1,16 +1,23 @@
-load_release: whole sequence at 3 mA, then release to 0.1 mA in 20 ns at 8 us
+load_release: warm start at 3 mA, then release to 0.1 mA in 20 ns
+* ------------------------------------------------------------------------------
+* load_release.sp       Release from 3 to 0.1 mA after a warm start
+* ------------------------------------------------------------------------------
 
+* The code stored at 3 mA locks within 2.2 us of EN at every corner, so the
+* release at 3.5 us follows at least 1 us of lock.
 .param t_enable=0.1u
+.param t_release=3.5u
+.param preset=1 preset_code={code_3m} preset_trim=0
 .include $ROOT/spice/droop_path.spice
 .include $ROOT/spice/elm_railkeep.spice
 .include $ROOT/benches/fixture.spice
 
-iload_ref load_sup LOADREF pwl(0 300u 8u 300u 8.02u 10u)
+iload_ref load_sup LOADREF pwl(0 300u {t_release} 300u {t_release+20n} 10u)
 
 .save v(VOUT) v(LOCKED)
 
 .control
-tran 0.5n 12u
+tran 0.5n 6u
 let vout = v(VOUT)
 let locked = v(LOCKED)
 set wr_singlescale

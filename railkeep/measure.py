@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # measure.py            Regulator figures from transient waveforms
 # ------------------------------------------------------------------------------
-"""Figures of the regulate, load_step, load_release and quiescent benches.
+"""Figures of the regulate, warm_start, load_step, load_release and quiescent benches.
 
 Each bench writes its waveforms with ngspice's ``wrdata`` (``wr_singlescale``
 and ``wr_vecnames`` set) into its run folder, and this module prints the
@@ -118,6 +118,35 @@ def signed_trim(bits):
     return -value if sign else value
 
 
+def code_series(table, prefix, logic, width=11):
+    """Binary word from columns PREFIX10 to PREFIX0, one value per sample."""
+    value = np.zeros(len(table["time"]), dtype=int)
+    for bit in range(width):
+        value += (table[f"{prefix}{bit}"] > logic).astype(int) << bit
+    return value
+
+
+def first_crossing(time, value, threshold, after, rising=True):
+    """Time of the first sample after a given time on the far side of threshold, None if none."""
+    later = time > after
+    side = value[later] > threshold if rising else value[later] < threshold
+    if not side.any():
+        return None
+    return float(time[later][np.argmax(side)])
+
+
+def high_since(time, value, threshold, when):
+    """How long value has been above threshold without a break at a given time, 0 if it is low."""
+    before = time <= when
+    t, high = time[before], value[before] > threshold
+    if len(t) == 0 or not level_at(time, value, when, threshold):
+        return 0.0
+    low = np.nonzero(~high)[0]
+    if len(low) == 0:
+        return float(when - t[0])
+    return float(when - t[min(low[-1] + 1, len(t) - 1)])
+
+
 # ------------------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------------------
@@ -162,19 +191,76 @@ def regulate(table, vdd, enable, start, stop):
     return figures
 
 
-def step_response(table, vdd, step, before, stop, prefix=""):
+def warm_start(table, vdd, enable, start, stop):
+    time, vout = table["time"], table["vout"]
+    logic = vdd / 2
+    figures = {}
+
+    if not level_at(time, table["preset"], enable, logic):
+        raise MeasureError("PRESET is low when EN rises, so the run is no warm start")
+    stored = code_series(table, "preset", logic)
+    figures["preset_code"] = int(stored[np.searchsorted(time, enable)])
+
+    # CAL is skipped, so it falls with ZEN when the bias cycles end. The code
+    # bits leave the controller with ZEN and are read once their edges are over.
+    code = code_series(table, "code", logic)
+    cal_end = first_crossing(time, table["cal"], logic, enable, rising=False)
+    if cal_end is not None:
+        figures["cal_us"] = 1e6 * (cal_end - enable)
+    zen_rise = first_crossing(time, table["zen"], logic, enable)
+    if zen_rise is not None:
+        figures["zen_us"] = 1e6 * (zen_rise - enable)
+        read = zen_rise + 5e-9
+        figures["start_code"] = int(code[np.searchsorted(time, read)])
+        figures["zone_at_zen"] = int(any(level_at(time, table[name], read, logic)
+                                         for name in ("zh", "zl", "zl1")))
+        later = time > read
+        moved = later & (code != figures["start_code"])
+        if moved.any():
+            figures["first_move_us"] = 1e6 * (time[np.argmax(moved)] - enable)
+        figures["peak_mv"] = 1e3 * (vout[later].max() - TARGET_V)
+
+    locked = level_at(time, table["locked"], stop, logic)
+    figures["locked"] = int(locked)
+    lock_rise = first_crossing(time, table["locked"], logic, enable)
+    if lock_rise is not None:
+        figures["locked_us"] = 1e6 * (lock_rise - enable)
+    figures["end_code"] = int(code[-1])
+
+    settled = settle_time(time, vout, enable)
+    if settled is not None:
+        figures["settle_us"] = 1e6 * settled
+
+    average = mean(time, vout, start, stop)
+    low, high = extremes(time, vout, start, stop)
+    figures["vout_error_mv"] = 1e3 * abs(average - TARGET_V)
+    figures["ripple_mv"] = 1e3 * (high - low)
+    figures["peak_error_mv"] = 1e3 * max(abs(high - TARGET_V), abs(low - TARGET_V))
+    if locked:
+        figures["zone_events"] = sum(rising_edges(time, table[name], logic, start, stop)
+                                     for name in ("zh", "zl", "zl1"))
+    else:
+        figures["zone_events"] = -1
+    figures["load_ma"] = 1e3 * mean(time, table["iload"], start, stop)
+    return figures
+
+
+def step_response(table, vdd, step, before, stop, prefix="", locked_for=0.0):
     """Figures around a load change at time step, judged before it and in the last microsecond."""
     time, vout = table["time"], table["vout"]
     logic = vdd / 2
     figures = {}
 
-    locked = level_at(time, table["locked"], step, logic)
+    # a warm start reaches the step soon after its lock, so the lock is timed
+    locked_time = high_since(time, table["locked"], logic, step)
+    locked = locked_time > 0 and locked_time >= locked_for
     low_before, high_before = extremes(time, vout, before, step)
     held = max(abs(low_before - TARGET_V), abs(high_before - TARGET_V)) <= BAND_V
     low_after, high_after = extremes(time, vout, step, stop)
     low_end, high_end = extremes(time, vout, stop - 1e-6, stop)
     recovered = max(abs(low_end - TARGET_V), abs(high_end - TARGET_V)) <= BAND_V
 
+    figures[prefix + "locked_us"] = 1e6 * locked_time
     figures[prefix + "regulated"] = int(locked and held and recovered)
     figures[prefix + "undershoot_mv"] = 1e3 * (TARGET_V - low_after)
     figures[prefix + "peak_after_mv"] = 1e3 * (high_after - TARGET_V)
@@ -184,9 +270,14 @@ def step_response(table, vdd, step, before, stop, prefix=""):
     return figures
 
 
-def quiescent(table, start, stop):
+def quiescent(table, vdd, start, stop):
+    """Analog supply current over the window, with whether LOCKED held across it."""
+    time = table["time"]
     total = table["ivin"] + table["ivref"] + table["iibias"] - table["iload"]
-    return {"analog_ua": 1e6 * mean(table["time"], total, start, stop)}
+    figures = {"analog_ua": 1e6 * mean(time, total, start, stop)}
+    low, _ = extremes(time, table["locked"], start, stop)
+    figures["locked"] = int(low > vdd / 2)
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -195,9 +286,11 @@ def quiescent(table, start, stop):
 
 REQUIRED = {
     "regulate": ["vout", "locked", "cal", "vt", "zh", "zl", "zl1", "iload"] + [f"trim{bit}" for bit in range(5)],
+    "warm_start": (["vout", "locked", "cal", "zen", "zh", "zl", "zl1", "iload", "preset"]
+                   + [f"code{bit}" for bit in range(11)] + [f"preset{bit}" for bit in range(11)]),
     "load_step": ["vout", "locked"],
     "load_release": ["vout", "locked"],
-    "quiescent": ["ivin", "ivref", "iibias", "iload"],
+    "quiescent": ["ivin", "ivref", "iibias", "iload", "locked"],
 }
 
 
@@ -210,6 +303,8 @@ def main(argv=None):
     parser.add_argument("--step-us", type=float, default=8.0)
     parser.add_argument("--start-us", type=float, default=7.0)
     parser.add_argument("--stop-us", type=float, default=8.0)
+    parser.add_argument("--locked-us", type=float, default=0.0,
+                        help="time LOCKED must have held before the step")
     args = parser.parse_args(argv)
 
     try:
@@ -217,14 +312,17 @@ def main(argv=None):
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
         table = load_table(path, REQUIRED[args.bench])
         start, stop, step = 1e-6 * args.start_us, 1e-6 * args.stop_us, 1e-6 * args.step_us
+        locked_for = 1e-6 * args.locked_us
         if args.bench == "regulate":
             figures = regulate(table, vdd, 1e-6 * args.enable_us, start, stop)
+        elif args.bench == "warm_start":
+            figures = warm_start(table, vdd, 1e-6 * args.enable_us, start, stop)
         elif args.bench == "load_step":
-            figures = step_response(table, vdd, step, start, stop)
+            figures = step_response(table, vdd, step, start, stop, locked_for=locked_for)
         elif args.bench == "load_release":
-            figures = step_response(table, vdd, step, start, stop, prefix="release_")
+            figures = step_response(table, vdd, step, start, stop, prefix="release_", locked_for=locked_for)
         else:
-            figures = quiescent(table, start, stop)
+            figures = quiescent(table, vdd, start, stop)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"railkeep.measure: {error}", file=sys.stderr)
         return 1

@@ -106,10 +106,98 @@ def test_signed_trim(bits, value):
 
 
 # ------------------------------------------------------------------------------
+# warm start
+# ------------------------------------------------------------------------------
+
+def code_columns(columns, prefix, time, steps):
+    """Bits PREFIX10 to PREFIX0 of a code that takes each (start, value) in steps."""
+    code = np.zeros(len(time), dtype=int)
+    for start, value in steps:
+        code[time >= start] = value
+    for bit in range(11):
+        columns[f"{prefix}{bit}"] = VDD * ((code >> bit) & 1).astype(float)
+
+
+def warm_run(preset=True, zen=True, locked_at=2.0 * US, offset=0.002, flag_end=0.7 * US):
+    # VOUT ramps from 0.55 us to 0.8 V at 1.0 us, overshoots by 25 mV at
+    # 1.2 us, then sits at the offset with a 3 mV sine
+    time = np.linspace(0, 5 * US, 10001)
+    vout = 0.8 * np.clip((time - 0.55 * US) / (0.45 * US), 0, 1)
+    vout = np.where(time > 1.0 * US, 0.8 + offset + 0.003 * np.sin(2 * np.pi * time / 0.1e-6), vout)
+    vout[(time > 1.2 * US) & (time < 1.25 * US)] = 0.825
+    wake = 0.55 * US
+    columns = {"time": time, "vout": vout}
+    columns["preset"] = np.full_like(time, VDD if preset else 0.0)
+    columns["cal"] = np.where((time > 0.1 * US) & (time < wake), VDD, 0.0)
+    columns["zen"] = np.where(time > wake, VDD, 0.0) if zen else np.zeros_like(time)
+    columns["hold"] = np.zeros_like(time)
+    columns["locked"] = np.where(time > locked_at, VDD, 0.0)
+    columns["zh"] = np.zeros_like(time)
+    columns["zl"] = np.where((time > 0.1 * US) & (time < flag_end), VDD, 0.0)
+    columns["zl1"] = np.zeros_like(time)
+    columns["iload"] = np.full_like(time, 3.17e-3)
+    code_columns(columns, "preset", time, [(0.0, 111)])
+    code_columns(columns, "code", time, [(wake, 111), (0.7 * US, 143), (1.5 * US, 141)])
+    return columns
+
+
+def test_warm_start_figures(tmp_path):
+    path = write_table(tmp_path / "warm_start.dat", warm_run())
+    table = measure.load_table(path, measure.REQUIRED["warm_start"])
+    figures = measure.warm_start(table, VDD, 0.1 * US, 4 * US, 5 * US)
+    assert figures["preset_code"] == 111
+    assert figures["start_code"] == 111
+    assert figures["end_code"] == 141
+    assert figures["cal_us"] == pytest.approx(0.45, abs=0.001)
+    assert figures["zen_us"] == pytest.approx(0.45, abs=0.001)
+    assert figures["zone_at_zen"] == 1
+    assert figures["first_move_us"] == pytest.approx(0.6, abs=0.001)
+    assert figures["peak_mv"] == pytest.approx(25.0, abs=0.01)
+    assert figures["locked"] == 1
+    assert figures["locked_us"] == pytest.approx(1.9, abs=0.001)
+    # the ramp enters the band at 0.55 + 0.45 * 785/800 us, and the 25 mV
+    # overshoot leaves it until 1.25 us
+    assert figures["settle_us"] == pytest.approx(1.15, abs=0.001)
+    assert figures["vout_error_mv"] == pytest.approx(2.0, abs=0.05)
+    assert figures["ripple_mv"] == pytest.approx(6.0, abs=0.05)
+    assert figures["peak_error_mv"] == pytest.approx(5.0, abs=0.05)
+    assert figures["zone_events"] == 0
+    assert figures["load_ma"] == pytest.approx(3.17, abs=1e-6)
+
+
+def test_warm_start_flag_clear_at_zen(tmp_path):
+    path = write_table(tmp_path / "warm_start.dat", warm_run(flag_end=0.3 * US))
+    figures = measure.warm_start(measure.load_table(path, []), VDD, 0.1 * US, 4 * US, 5 * US)
+    assert figures["zone_at_zen"] == 0
+
+
+def test_warm_start_error_below_target(tmp_path):
+    path = write_table(tmp_path / "warm_start.dat", warm_run(offset=-0.007))
+    figures = measure.warm_start(measure.load_table(path, []), VDD, 0.1 * US, 4 * US, 5 * US)
+    assert figures["vout_error_mv"] == pytest.approx(7.0, abs=0.05)
+    assert figures["peak_error_mv"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_warm_start_without_zen_prints_no_start(tmp_path):
+    path = write_table(tmp_path / "warm_start.dat", warm_run(zen=False, locked_at=9 * US))
+    figures = measure.warm_start(measure.load_table(path, []), VDD, 0.1 * US, 4 * US, 5 * US)
+    for name in ("zen_us", "start_code", "first_move_us", "locked_us"):
+        assert name not in figures
+    assert figures["locked"] == 0
+    assert figures["zone_events"] == -1
+
+
+def test_warm_start_needs_preset(tmp_path):
+    path = write_table(tmp_path / "warm_start.dat", warm_run(preset=False))
+    with pytest.raises(measure.MeasureError, match="no warm start"):
+        measure.warm_start(measure.load_table(path, []), VDD, 0.1 * US, 4 * US, 5 * US)
+
+
+# ------------------------------------------------------------------------------
 # load step
 # ------------------------------------------------------------------------------
 
-def step_run(dip, peak, dip_first=True, recover=True):
+def step_run(dip, peak, dip_first=True, recover=True, locked_at=5 * US):
     time = np.linspace(0, 12 * US, 24001)
     vout = np.full_like(time, 0.801)
     first, second = (8.05 * US, 8.5 * US) if dip_first else (8.5 * US, 8.05 * US)
@@ -117,7 +205,7 @@ def step_run(dip, peak, dip_first=True, recover=True):
     vout[(time > second) & (time < second + 0.05 * US)] = 0.800 + peak
     if not recover:
         vout[time > 10 * US] = 0.780
-    return {"time": time, "vout": vout, "locked": np.where(time > 5 * US, VDD, 0.0)}
+    return {"time": time, "vout": vout, "locked": np.where(time > locked_at, VDD, 0.0)}
 
 
 @pytest.mark.parametrize("dip_first", [True, False])
@@ -138,6 +226,25 @@ def test_step_response_unrecovered(tmp_path):
     assert "recovery_us" not in figures
 
 
+@pytest.mark.parametrize("locked_at, regulated", [(7.5 * US, 0), (6.5 * US, 1)])
+def test_step_response_lock_held_before_step(tmp_path, locked_at, regulated):
+    path = write_table(tmp_path / "load_release.dat", step_run(0.020, 0.080, dip_first=False, locked_at=locked_at))
+    figures = measure.step_response(measure.load_table(path, []), VDD, 8 * US, 7 * US, 12 * US,
+                                    prefix="release_", locked_for=1 * US)
+    assert figures["release_locked_us"] == pytest.approx((8 * US - locked_at) / US, abs=0.001)
+    assert figures["release_regulated"] == regulated
+    assert figures["release_peak_after_mv"] == pytest.approx(80.0, abs=0.01)
+
+
+def test_step_response_lock_counts_from_last_rise(tmp_path):
+    columns = step_run(0.060, 0.010, locked_at=2 * US)
+    columns["locked"][(columns["time"] > 7.2 * US) & (columns["time"] < 7.3 * US)] = 0.0
+    path = write_table(tmp_path / "load_step.dat", columns)
+    figures = measure.step_response(measure.load_table(path, []), VDD, 8 * US, 7 * US, 12 * US, locked_for=1 * US)
+    assert figures["locked_us"] == pytest.approx(0.7, abs=0.001)
+    assert figures["regulated"] == 0
+
+
 def test_step_response_unlocked_is_not_regulated(tmp_path):
     columns = step_run(0.060, 0.010)
     columns["locked"] = np.zeros_like(columns["time"])
@@ -150,13 +257,24 @@ def test_step_response_unlocked_is_not_regulated(tmp_path):
 # quiescent
 # ------------------------------------------------------------------------------
 
-def test_quiescent_subtracts_load(tmp_path):
+def quiescent_run(locked_at):
     time = np.linspace(0, 6 * US, 601)
-    columns = {"time": time, "ivin": np.full_like(time, 160e-6), "ivref": np.full_like(time, 5e-6),
-               "iibias": np.full_like(time, 5e-6), "iload": np.full_like(time, 100e-6)}
-    path = write_table(tmp_path / "quiescent.dat", columns)
-    figures = measure.quiescent(measure.load_table(path, measure.REQUIRED["quiescent"]), 5 * US, 6 * US)
+    return {"time": time, "ivin": np.full_like(time, 160e-6), "ivref": np.full_like(time, 5e-6),
+            "iibias": np.full_like(time, 5e-6), "iload": np.full_like(time, 100e-6),
+            "locked": np.where(time > locked_at, VDD, 0.0)}
+
+
+def test_quiescent_subtracts_load(tmp_path):
+    path = write_table(tmp_path / "quiescent.dat", quiescent_run(2 * US))
+    figures = measure.quiescent(measure.load_table(path, measure.REQUIRED["quiescent"]), VDD, 5 * US, 6 * US)
     assert figures["analog_ua"] == pytest.approx(70.0, abs=1e-6)
+    assert figures["locked"] == 1
+
+
+def test_quiescent_lock_inside_window(tmp_path):
+    path = write_table(tmp_path / "quiescent.dat", quiescent_run(5.5 * US))
+    figures = measure.quiescent(measure.load_table(path, []), VDD, 5 * US, 6 * US)
+    assert figures["locked"] == 0
 
 
 # ------------------------------------------------------------------------------

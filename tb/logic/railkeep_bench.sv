@@ -399,6 +399,18 @@ module railkeep_bench;
         index++;
     endtask
 
+    // Stored code in units, and the stored trim that CAL would find
+    task automatic warm_case(string name, real stored_units, real load, real offset_mv);
+        preset      = 1'b1;
+        preset_code = 11'($rtoi(stored_units + 0.5));
+        preset_trim = offset_mv > 0.0 ? {1'b1, 4'($rtoi(offset_mv / 3.0 + 0.5))}
+                                      : {1'b0, 4'($rtoi(-offset_mv / 3.0 + 0.5))};
+        run_case(name, load, load, NONE, 0, 0, offset_mv);
+        preset      = 1'b0;
+        preset_code = '0;
+        preset_trim = '0;
+    endtask
+
     initial begin
         bit run;
         void'($value$plusargs("first=%d", first_case));
@@ -471,14 +483,8 @@ module railkeep_bench;
             maybe(run);
             if (run) begin
                 set_corner(corners[c]);
-                preset      = 1'b1;
-                preset_code = 11'($rtoi(0.4e-3 / plant.unit_nominal) + 20);
-                preset_trim = offsets[c + 2] > 0.0 ? {1'b1, 4'($rtoi(offsets[c + 2] / 3.0 + 0.5))}
-                                                   : {1'b0, 4'($rtoi(-offsets[c + 2] / 3.0 + 0.5))};
-                run_case($sformatf("warm_%0s_0.4mA", corners[c]), 0.4e-3, 0.4e-3, NONE, 0, 0, offsets[c + 2]);
-                preset      = 1'b0;
-                preset_code = '0;
-                preset_trim = '0;
+                warm_case($sformatf("warm_%0s_0.4mA", corners[c]), $floor(0.4e-3 / plant.unit_nominal) + 20.0,
+                          0.4e-3, offsets[c + 2]);
             end
         end
 
@@ -513,6 +519,17 @@ module railkeep_bench;
         if (run) begin
             set_corner("fast");
             run_case("pulsing_fast_0.4_to_1.2mA", 0.4e-3, 1.2e-3, STEP, 0, 0, offsets[6]);
+        end
+
+        // Warm start from the code stored at another load, both ways
+        foreach (corners[c]) for (int e = 0; e < 2; e++) begin
+            maybe(run);
+            if (run) begin
+                set_corner(corners[c]);
+                warm_case($sformatf("warm_%0s_%0s", corners[c], e == 0 ? "0.4mA_code_at_3mA" : "3mA_code_at_0.4mA"),
+                          (e == 0 ? 0.4e-3 : 3.0e-3) / plant.unit_nominal, e == 0 ? 3.0e-3 : 0.4e-3,
+                          offsets[(c + e + 3) % 9]);
+            end
         end
 
         $display("BENCH cases=%0d failures=%0d", cases, failures);
