@@ -21,10 +21,11 @@ iload_ref load_sup LOADREF {iload/10}
 + v(CODE_10) v(CODE_9) v(CODE_8) v(CODE_7) v(CODE_6) v(CODE_5) v(CODE_4) v(CODE_3)
 + v(CODE_2) v(CODE_1) v(CODE_0) v(PRESET) v(PRESET_CODE_10) v(PRESET_CODE_9) v(PRESET_CODE_8)
 + v(PRESET_CODE_7) v(PRESET_CODE_6) v(PRESET_CODE_5) v(PRESET_CODE_4) v(PRESET_CODE_3)
-+ v(PRESET_CODE_2) v(PRESET_CODE_1) v(PRESET_CODE_0) i(vload)
++ v(PRESET_CODE_2) v(PRESET_CODE_1) v(PRESET_CODE_0) v(TRIM_4) v(TRIM_3) v(TRIM_2) v(TRIM_1) v(TRIM_0)
++ i(vload)
 
 .control
-tran 0.5n 5u
+tran 0.5n 6u
 let vout = v(VOUT)
 let locked = v(LOCKED)
 let cal = v(xdut.CAL)
@@ -56,9 +57,14 @@ let preset3 = v(PRESET_CODE_3)
 let preset2 = v(PRESET_CODE_2)
 let preset1 = v(PRESET_CODE_1)
 let preset0 = v(PRESET_CODE_0)
+let trim4 = v(TRIM_4)
+let trim3 = v(TRIM_3)
+let trim2 = v(TRIM_2)
+let trim1 = v(TRIM_1)
+let trim0 = v(TRIM_0)
 let iload = i(vload)
 set wr_singlescale
 set wr_vecnames
-wrdata warm_start.dat vout locked cal zen hold zh zl zl1 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 preset preset10 preset9 preset8 preset7 preset6 preset5 preset4 preset3 preset2 preset1 preset0 iload
+wrdata warm_start.dat vout locked cal zen hold zh zl zl1 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 preset preset10 preset9 preset8 preset7 preset6 preset5 preset4 preset3 preset2 preset1 preset0 trim4 trim3 trim2 trim1 trim0 iload
 .endc
 .end

@@ -233,6 +233,7 @@ def warm_start(table, vdd, enable, start, stop):
 
     average = mean(time, vout, start, stop)
     low, high = extremes(time, vout, start, stop)
+    figures["vout_mean_mv"] = 1e3 * average
     figures["vout_error_mv"] = 1e3 * abs(average - TARGET_V)
     figures["ripple_mv"] = 1e3 * (high - low)
     figures["peak_error_mv"] = 1e3 * max(abs(high - TARGET_V), abs(low - TARGET_V))
@@ -242,6 +243,9 @@ def warm_start(table, vdd, enable, start, stop):
     else:
         figures["zone_events"] = -1
     figures["load_ma"] = 1e3 * mean(time, table["iload"], start, stop)
+
+    bits = [level_at(time, table[f"trim{bit}"], stop, logic) for bit in (4, 3, 2, 1, 0)]
+    figures["trim_code"] = signed_trim(bits)
     return figures
 
 
@@ -270,14 +274,9 @@ def step_response(table, vdd, step, before, stop, prefix="", locked_for=0.0):
     return figures
 
 
-def quiescent(table, vdd, start, stop):
-    """Analog supply current over the window, with whether LOCKED held across it."""
-    time = table["time"]
+def quiescent(table, start, stop):
     total = table["ivin"] + table["ivref"] + table["iibias"] - table["iload"]
-    figures = {"analog_ua": 1e6 * mean(time, total, start, stop)}
-    low, _ = extremes(time, table["locked"], start, stop)
-    figures["locked"] = int(low > vdd / 2)
-    return figures
+    return {"analog_ua": 1e6 * mean(table["time"], total, start, stop)}
 
 
 # ------------------------------------------------------------------------------
@@ -287,10 +286,11 @@ def quiescent(table, vdd, start, stop):
 REQUIRED = {
     "regulate": ["vout", "locked", "cal", "vt", "zh", "zl", "zl1", "iload"] + [f"trim{bit}" for bit in range(5)],
     "warm_start": (["vout", "locked", "cal", "zen", "zh", "zl", "zl1", "iload", "preset"]
-                   + [f"code{bit}" for bit in range(11)] + [f"preset{bit}" for bit in range(11)]),
+                   + [f"code{bit}" for bit in range(11)] + [f"preset{bit}" for bit in range(11)]
+                   + [f"trim{bit}" for bit in range(5)]),
     "load_step": ["vout", "locked"],
     "load_release": ["vout", "locked"],
-    "quiescent": ["ivin", "ivref", "iibias", "iload", "locked"],
+    "quiescent": ["ivin", "ivref", "iibias", "iload"],
 }
 
 
@@ -322,7 +322,7 @@ def main(argv=None):
         elif args.bench == "load_release":
             figures = step_response(table, vdd, step, start, stop, prefix="release_", locked_for=locked_for)
         else:
-            figures = quiescent(table, vdd, start, stop)
+            figures = quiescent(table, start, stop)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"railkeep.measure: {error}", file=sys.stderr)
         return 1

@@ -136,6 +136,8 @@ def warm_run(preset=True, zen=True, locked_at=2.0 * US, offset=0.002, flag_end=0
     columns["zl"] = np.where((time > 0.1 * US) & (time < flag_end), VDD, 0.0)
     columns["zl1"] = np.zeros_like(time)
     columns["iload"] = np.full_like(time, 3.17e-3)
+    for bit, level in zip((4, 3, 2, 1, 0), (1, 0, 0, 1, 1)):
+        columns[f"trim{bit}"] = np.full_like(time, VDD * level)
     code_columns(columns, "preset", time, [(0.0, 111)])
     code_columns(columns, "code", time, [(wake, 111), (0.7 * US, 143), (1.5 * US, 141)])
     return columns
@@ -158,11 +160,13 @@ def test_warm_start_figures(tmp_path):
     # the ramp enters the band at 0.55 + 0.45 * 785/800 us, and the 25 mV
     # overshoot leaves it until 1.25 us
     assert figures["settle_us"] == pytest.approx(1.15, abs=0.001)
+    assert figures["vout_mean_mv"] == pytest.approx(802.0, abs=0.05)
     assert figures["vout_error_mv"] == pytest.approx(2.0, abs=0.05)
     assert figures["ripple_mv"] == pytest.approx(6.0, abs=0.05)
     assert figures["peak_error_mv"] == pytest.approx(5.0, abs=0.05)
     assert figures["zone_events"] == 0
     assert figures["load_ma"] == pytest.approx(3.17, abs=1e-6)
+    assert figures["trim_code"] == -3
 
 
 def test_warm_start_flag_clear_at_zen(tmp_path):
@@ -257,24 +261,13 @@ def test_step_response_unlocked_is_not_regulated(tmp_path):
 # quiescent
 # ------------------------------------------------------------------------------
 
-def quiescent_run(locked_at):
-    time = np.linspace(0, 6 * US, 601)
-    return {"time": time, "ivin": np.full_like(time, 160e-6), "ivref": np.full_like(time, 5e-6),
-            "iibias": np.full_like(time, 5e-6), "iload": np.full_like(time, 100e-6),
-            "locked": np.where(time > locked_at, VDD, 0.0)}
-
-
 def test_quiescent_subtracts_load(tmp_path):
-    path = write_table(tmp_path / "quiescent.dat", quiescent_run(2 * US))
-    figures = measure.quiescent(measure.load_table(path, measure.REQUIRED["quiescent"]), VDD, 5 * US, 6 * US)
+    time = np.linspace(0, 6 * US, 601)
+    columns = {"time": time, "ivin": np.full_like(time, 160e-6), "ivref": np.full_like(time, 5e-6),
+               "iibias": np.full_like(time, 5e-6), "iload": np.full_like(time, 100e-6)}
+    path = write_table(tmp_path / "quiescent.dat", columns)
+    figures = measure.quiescent(measure.load_table(path, measure.REQUIRED["quiescent"]), 5 * US, 6 * US)
     assert figures["analog_ua"] == pytest.approx(70.0, abs=1e-6)
-    assert figures["locked"] == 1
-
-
-def test_quiescent_lock_inside_window(tmp_path):
-    path = write_table(tmp_path / "quiescent.dat", quiescent_run(5.5 * US))
-    figures = measure.quiescent(measure.load_table(path, []), VDD, 5 * US, 6 * US)
-    assert figures["locked"] == 0
 
 
 # ------------------------------------------------------------------------------
@@ -323,3 +316,21 @@ def test_command_prints_figures(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert "locked = 1" in lines
     assert any(line.startswith("vout_error_mv = 4") for line in lines)
+
+
+def test_warm_start_command_needs_every_column(tmp_path, capsys):
+    columns = warm_run()
+    del columns["code7"]
+    path = write_table(tmp_path / "warm_start.dat", columns)
+    assert measure.main(["warm_start", "--data", str(path), "--vdd", "1.2", "--enable-us", "0.1",
+                         "--start-us", "4", "--stop-us", "5"]) == 1
+    assert "no column code7" in capsys.readouterr().err
+
+
+def test_release_command_times_the_lock(tmp_path, capsys):
+    path = write_table(tmp_path / "load_release.dat", step_run(0.020, 0.080, dip_first=False, locked_at=7.5 * US))
+    assert measure.main(["load_release", "--data", str(path), "--vdd", "1.2", "--step-us", "8",
+                         "--start-us", "7", "--stop-us", "12", "--locked-us", "1"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "release_regulated = 0" in lines
+    assert "release_locked_us = 0.5" in lines

@@ -393,6 +393,9 @@ module railkeep_bench;
     real    offsets [0:8] = '{20.0, -20.0, 0.0, 11.0, -14.0, 7.0, -5.0, 17.0, -19.0};
     string  flags   [0:3] = '{"zh", "zl", "zl1", "zl_short"};
     real    relock_units [0:1] = '{3.5e-6, 23.0e-6};
+    string  warm_names   [0:3] = '{"0.4mA_code_at_3mA", "3mA_code_at_0.4mA", "0.1mA_code_at_3mA", "3mA_code_at_0.1mA"};
+    real    warm_stored  [0:3] = '{0.4e-3, 3.0e-3, 0.1e-3, 3.0e-3};
+    real    warm_loads   [0:3] = '{3.0e-3, 0.4e-3, 3.0e-3, 0.1e-3};
 
     task automatic maybe(output bit run);
         run = index >= first_case && index <= last_case;
@@ -522,13 +525,12 @@ module railkeep_bench;
         end
 
         // Warm start from the code stored at another load, both ways
-        foreach (corners[c]) for (int e = 0; e < 2; e++) begin
+        foreach (corners[c]) for (int e = 0; e < 4; e++) begin
             maybe(run);
             if (run) begin
                 set_corner(corners[c]);
-                warm_case($sformatf("warm_%0s_%0s", corners[c], e == 0 ? "0.4mA_code_at_3mA" : "3mA_code_at_0.4mA"),
-                          (e == 0 ? 0.4e-3 : 3.0e-3) / plant.unit_nominal, e == 0 ? 3.0e-3 : 0.4e-3,
-                          offsets[(c + e + 3) % 9]);
+                warm_case($sformatf("warm_%0s_%0s", corners[c], warm_names[e]),
+                          warm_stored[e] / plant.unit_nominal, warm_loads[e], offsets[(c + e + 3) % 9]);
             end
         end
 
