@@ -382,3 +382,14 @@ table gives its cause and the fix that was made.
        the whole 0.5 mA load, so the comp groups and HOLD take turns
      - None yet. The model shows the same swing. The model bench's
        transistor step starts 2.5 us after enable, after the swing
+   * - A warm start overshoots by up to 142 mV with the 0.4 mA code on a
+       3 mA load, and by 334 mV with the 3 mA code on a 0.4 mA load, at
+       fast (warm_start bench, extracted droop path)
+     - ZEN arms the comp groups at the end of the bias cycles while VOUT is
+       still at 0 V, so both groups fire with the stored code. The
+       extracted zone comparators take about 5 ns to release while VOUT
+       climbs at 45 to 65 mV/ns, and HOLD turns off the array but not the
+       groups
+     - None yet. Arming the groups only after ZL has first cleared would
+       end it, and needs a controller change with new logic bench and
+       transistor runs
