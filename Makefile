@@ -16,6 +16,9 @@ LEAVES     := ref_ladder bias zone_comparator strongarm power_array c_out
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 COSIM      := build/cosim/railkeep_cosim.so
 RTL        := rtl/railkeep_ctrl.sv rtl/railkeep_cosim.sv
+FLOW_DONE  := build/flow/flow.done
+FLOW_V     := build/flow/results/ihp-sg13g2/railkeep_ctrl/base/6_final.v
+GATES      := build/gates/railkeep_ctrl.spice
 
 export PDK := ihp-sg13g2
 PYTHON_EXE ?= python3
@@ -26,9 +29,9 @@ GDS        := build/layout/droop_path.gds
 
 AT_FLAG    := $(if $(VIN),--at vdd=$(VIN)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist cosim sim mc crossings layout plot test pytest signoff clean
+.PHONY: all netlist cosim flow gates sim mc crossings layout plot test pytest signoff clean
 
-all: netlist cosim $(GDS)
+all: netlist cosim gates $(GDS)
 
 # ------------------------------------------------------------------------------
 # Build
@@ -43,6 +46,20 @@ cosim: $(COSIM)
 
 $(COSIM): $(RTL) scripts/cosim.sh
 	scripts/cosim.sh $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Controller through the OpenROAD flow, and on transistors
+# ------------------------------------------------------------------------------
+
+flow: $(FLOW_DONE)
+
+$(FLOW_DONE): rtl/railkeep_ctrl.sv $(wildcard flow/*)
+	flow/run_flow.sh build/flow
+
+gates: $(GATES)
+
+$(GATES): $(FLOW_DONE) scripts/gate_netlist.py spice/railkeep_ctrl_cosim.spice
+	$(PYTHON) scripts/gate_netlist.py $(FLOW_V) $@
 
 # ------------------------------------------------------------------------------
 # Layout

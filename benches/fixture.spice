@@ -28,6 +28,7 @@ rclock    clk_src   CLK 50
 .include $ROOT/benches/decision_steps.spice
 venable   en_src    0  pulse(0 {vdd} {t_enable} 0.2n 0.2n 1 2)
 renable   en_src    EN 50
+.include $ROOT/benches/preset.spice
 
 * ------------------------------------------------------------------------------
 * Regulator
@@ -36,9 +37,9 @@ renable   en_src    EN 50
 xdut VIN 0 VOUT VREF IBIAS CLK EN LOCKED
 + CODE_10 CODE_9 CODE_8 CODE_7 CODE_6 CODE_5 CODE_4 CODE_3
 + CODE_2 CODE_1 CODE_0 TRIM_4 TRIM_3 TRIM_2 TRIM_1 TRIM_0
-+ 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0
-+ 0
++ PRESET PRESET_CODE_10 PRESET_CODE_9 PRESET_CODE_8 PRESET_CODE_7 PRESET_CODE_6 PRESET_CODE_5 PRESET_CODE_4
++ PRESET_CODE_3 PRESET_CODE_2 PRESET_CODE_1 PRESET_CODE_0 PRESET_TRIM_4 PRESET_TRIM_3 PRESET_TRIM_2 PRESET_TRIM_1
++ PRESET_TRIM_0
 + elm_railkeep
 
 cread_locked LOCKED 0 10f

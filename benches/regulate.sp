@@ -2,8 +2,10 @@ regulate: enable, calibration, lock and steady state at a fixed load
 
 .param iload=3m
 .param t_enable=0.1u
+.param preset=0 preset_code=0 preset_trim=0
 .include $ROOT/spice/droop_path.spice
 .include $ROOT/spice/elm_railkeep.spice
+.include $ROOT/spice/railkeep_ctrl_cosim.spice
 .include $ROOT/benches/fixture.spice
 
 iload_ref load_sup LOADREF {iload/10}

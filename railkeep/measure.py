@@ -184,9 +184,34 @@ def step_response(table, vdd, step, before, stop, prefix=""):
     return figures
 
 
-def quiescent(table, start, stop):
+def quiescent(table, vdd, start, stop):
+    """Currents over a window of TRACK, with the logic on its own supply source.
+
+    IQ is printed only where VOUT stays within the settling band over the
+    whole window, because a current taken while the loop still moves is no
+    quiescent current.
+    """
+    time = table["time"]
+    logic = vdd / 2
     total = table["ivin"] + table["ivref"] + table["iibias"] - table["iload"]
-    return {"analog_ua": 1e6 * mean(table["time"], total, start, stop)}
+    supply = mean(time, total, start, stop)
+    logic_current = mean(time, table["ilogic"], start, stop)
+    figures = {"analog_ua": 1e6 * (supply - logic_current), "logic_ua": 1e6 * logic_current}
+
+    low, high = extremes(time, table["vout"], start, stop)
+    figures["vout_mean_mv"] = 1e3 * mean(time, table["vout"], start, stop)
+    figures["peak_error_mv"] = 1e3 * max(abs(high - TARGET_V), abs(low - TARGET_V))
+
+    inside = (time >= start) & (time <= stop)
+    code = np.zeros(np.count_nonzero(inside), dtype=int)
+    for bit in range(11):
+        code += (table[f"code{bit}"][inside] > logic).astype(int) << bit
+    figures["code_min"] = int(code.min())
+    figures["code_max"] = int(code.max())
+
+    if max(abs(low - TARGET_V), abs(high - TARGET_V)) <= BAND_V:
+        figures["iq_ua"] = 1e6 * supply
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -197,7 +222,7 @@ REQUIRED = {
     "regulate": ["vout", "locked", "cal", "vt", "zh", "zl", "zl1", "iload"] + [f"trim{bit}" for bit in range(5)],
     "load_step": ["vout", "locked"],
     "load_release": ["vout", "locked"],
-    "quiescent": ["ivin", "ivref", "iibias", "iload"],
+    "quiescent": ["ivin", "ivref", "iibias", "iload", "ilogic", "vout"] + [f"code{bit}" for bit in range(11)],
 }
 
 
@@ -224,7 +249,7 @@ def main(argv=None):
         elif args.bench == "load_release":
             figures = step_response(table, vdd, step, start, stop, prefix="release_")
         else:
-            figures = quiescent(table, start, stop)
+            figures = quiescent(table, vdd, start, stop)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"railkeep.measure: {error}", file=sys.stderr)
         return 1

@@ -150,13 +150,64 @@ def test_step_response_unlocked_is_not_regulated(tmp_path):
 # quiescent
 # ------------------------------------------------------------------------------
 
-def test_quiescent_subtracts_load(tmp_path):
-    time = np.linspace(0, 6 * US, 601)
-    columns = {"time": time, "ivin": np.full_like(time, 160e-6), "ivref": np.full_like(time, 5e-6),
-               "iibias": np.full_like(time, 5e-6), "iload": np.full_like(time, 100e-6)}
-    path = write_table(tmp_path / "quiescent.dat", columns)
-    figures = measure.quiescent(measure.load_table(path, measure.REQUIRED["quiescent"]), 5 * US, 6 * US)
+def quiescent_run(vout=0.8, code=6, ilogic=30e-6):
+    time = np.linspace(0, 2.1 * US, 2101)
+    columns = {"time": time, "ivin": np.full_like(time, 190e-6), "ivref": np.full_like(time, 5e-6),
+               "iibias": np.full_like(time, 5e-6), "iload": np.full_like(time, 100e-6),
+               "ilogic": np.full_like(time, ilogic), "vout": np.full_like(time, 0.8)}
+    columns["vout"] = vout(time) if callable(vout) else np.full_like(time, vout)
+    codes = code(time) if callable(code) else np.full(len(time), code)
+    for bit in range(11):
+        columns[f"code{bit}"] = VDD * ((codes >> bit) & 1)
+    return columns
+
+
+def quiescent_figures(tmp_path, **kwargs):
+    path = write_table(tmp_path / "quiescent.dat", quiescent_run(**kwargs))
+    table = measure.load_table(path, measure.REQUIRED["quiescent"])
+    return measure.quiescent(table, VDD, 1.1 * US, 2.1 * US)
+
+
+def test_quiescent_splits_logic(tmp_path):
+    figures = quiescent_figures(tmp_path)
+    # 190 + 5 + 5 - 100 uA in all, 30 of them in the logic
+    assert figures["iq_ua"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["logic_ua"] == pytest.approx(30.0, abs=1e-6)
     assert figures["analog_ua"] == pytest.approx(70.0, abs=1e-6)
+
+
+def test_quiescent_window_only(tmp_path):
+    # a burst before the window must not count
+    def logic(time):
+        return np.where(time < 1.0 * US, 500e-6, 30e-6)
+    columns = quiescent_run()
+    columns["ilogic"] = logic(columns["time"])
+    columns["ivin"] = columns["ivin"] + columns["ilogic"] - 30e-6
+    path = write_table(tmp_path / "quiescent.dat", columns)
+    figures = measure.quiescent(measure.load_table(path, measure.REQUIRED["quiescent"]), VDD, 1.1 * US, 2.1 * US)
+    assert figures["logic_ua"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["iq_ua"] == pytest.approx(100.0, abs=1e-3)
+
+
+def test_quiescent_code_range(tmp_path):
+    figures = quiescent_figures(tmp_path, code=lambda time: np.where(time > 1.5 * US, 7, 5))
+    assert (figures["code_min"], figures["code_max"]) == (5, 7)
+
+
+def test_quiescent_no_iq_off_target(tmp_path):
+    # VOUT 20 mV high is outside the band, so the loop is not tracking yet
+    figures = quiescent_figures(tmp_path, vout=0.82)
+    assert "iq_ua" not in figures
+    assert figures["logic_ua"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["vout_mean_mv"] == pytest.approx(820.0, abs=1e-6)
+
+
+def test_quiescent_needs_logic_column(tmp_path):
+    columns = quiescent_run()
+    del columns["ilogic"]
+    path = write_table(tmp_path / "quiescent.dat", columns)
+    with pytest.raises(measure.MeasureError, match="no column ilogic"):
+        measure.load_table(path, measure.REQUIRED["quiescent"])
 
 
 # ------------------------------------------------------------------------------
