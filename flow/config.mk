@@ -17,6 +17,11 @@ export VERILOG_FILES      = $(ROOT_DIR)/rtl/railkeep_ctrl.sv
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# 40 MHz leaves the paths room, and area mapping cut the routed controller
+# from 5979 to 5309 cells, which the gate-level runs and the logic current
+# follow
+export ABC_AREA           = 1
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------

@@ -16,8 +16,10 @@ fi
 # Yosys's abc hangs with a long TMPDIR
 export TMPDIR=/tmp
 
+# The flow's make runs in FLOW_HOME, so a relative folder would land there
 rm -rf "$work"
 mkdir -p "$work"
+work=$(cd "$work" && pwd)
 start=$(date +%s)
 
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \

@@ -5,7 +5,10 @@
 
 The figures are ``slack_slow_ns`` and ``slack_fast_ns`` (the worst setup or
 hold slack at that corner, after routing, with parasitics extracted) and
-``route_violations`` (detailed-routing DRC errors and antenna nets). A flow
+``route_violations`` (detailed-routing DRC errors and antenna nets). The
+worst register-to-register setup slack at slow is printed beside them,
+because the port budgets set the worst slack but the margin for a supply
+below the slow Liberty's lies in the internal paths. A flow
 that fails, or a report that is missing or can't be read, ends the run with
 an error and no figure.
 """
@@ -97,8 +100,11 @@ def figures(work):
     for corner in CORNERS:
         setup = worst_slack(read_json(os.path.join(reports, f"6_{corner}_max.json")), f"{corner} setup")
         hold = worst_slack(read_json(os.path.join(reports, f"6_{corner}_min.json")), f"{corner} hold")
+        internal = worst_slack(read_json(os.path.join(reports, f"6_{corner}_internal.json")),
+                               f"{corner} register to register")
         result[f"setup_{corner}_ns"] = setup
         result[f"hold_{corner}_ns"] = hold
+        result[f"internal_{corner}_ns"] = internal
         result[f"slack_{corner}_ns"] = min(setup, hold)
 
     route = os.path.join(logs, "5_2_route.json")
@@ -147,11 +153,13 @@ def main(argv=None):
     print(f"routed: {result['cells']} cells, {result['cell_area_um2']:.0f} um2 of cells, "
           f"die {result['die_area_um2']:.0f} um2")
     for corner in CORNERS:
-        print(f"{corner}: setup {result[f'setup_{corner}_ns']:.3f} ns, hold {result[f'hold_{corner}_ns']:.3f} ns")
+        print(f"{corner}: setup {result[f'setup_{corner}_ns']:.3f} ns, hold {result[f'hold_{corner}_ns']:.3f} ns, "
+              f"register to register {result[f'internal_{corner}_ns']:.3f} ns")
     print(f"flow run: {result['wall_s']:.0f} s wall, {result['cpu_s']:.0f} s CPU")
     print(f"slack_slow_ns = {result['slack_slow_ns']:.3f}")
     print(f"slack_fast_ns = {result['slack_fast_ns']:.3f}")
     print(f"route_violations = {result['route_violations']}")
+    print(f"internal_slack_slow_ns = {result['internal_slow_ns']:.3f}")
     print(f"cells = {result['cells']}")
     print(f"cell_area_um2 = {result['cell_area_um2']:.1f}")
     return 0

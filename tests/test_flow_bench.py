@@ -19,6 +19,8 @@ def work_tree(tmp_path, replace=None):
         "reports/6_slow_min.json": "slow_min.json",
         "reports/6_fast_max.json": "fast_max.json",
         "reports/6_fast_min.json": "fast_min.json",
+        "reports/6_slow_internal.json": "slow_internal.json",
+        "reports/6_fast_internal.json": "fast_internal.json",
         "logs/5_2_route.json": "route.json",
         "logs/6_report.json": "report.json",
         "flow.done": "flow.done",
@@ -41,6 +43,8 @@ def test_figures(tmp_path):
     assert result["hold_slow_ns"] == pytest.approx(0.231)
     assert result["slack_slow_ns"] == pytest.approx(0.231)
     assert result["slack_fast_ns"] == pytest.approx(-0.020)
+    assert result["internal_slow_ns"] == pytest.approx(12.791)
+    assert result["internal_fast_ns"] == pytest.approx(17.342)
     assert result["route_violations"] == 0
     assert result["cells"] == 5979
     assert result["cell_area_um2"] == pytest.approx(65973.2)
@@ -65,6 +69,7 @@ def test_printed_figures(tmp_path, capsys):
     ({"reports/6_slow_max.json": "truncated.json"}, "not JSON"),
     ({"reports/6_slow_min.json": "no_slack.json"}, "slow hold: check without a finite slack"),
     ({"reports/6_fast_max.json": "no_checks.json"}, "fast setup: no timing check"),
+    ({"reports/6_slow_internal.json": None}, "no report .*6_slow_internal.json"),
     ({"logs/5_2_route.json": "route_no_drc.json"}, "no figure detailedroute__route__drc_errors"),
     ({"logs/5_2_route.json": "truncated.json"}, "not JSON"),
     ({"logs/6_report.json": None}, "no report .*6_report.json"),
