@@ -19,6 +19,9 @@ LEAVES     := ref_ladder bias zone_comparator strongarm power_array c_out
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 COSIM      := build/cosim/railkeep_cosim.so
 RTL        := rtl/railkeep_ctrl.sv rtl/railkeep_cosim.sv
+FLOW_DONE  := build/flow/flow.done
+FLOW_V     := build/flow/results/ihp-sg13g2/railkeep_ctrl/base/6_final.v
+GATES      := build/gates/railkeep_ctrl.spice
 
 export PDK := ihp-sg13g2
 PYTHON_EXE ?= python3
@@ -29,7 +32,7 @@ GDS        := build/layout/droop_path.gds
 
 AT_FLAG    := $(if $(VIN),--at vdd=$(VIN)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist cosim sim mc crossings model yield layout plot curves datasheet test pytest signoff clean
+.PHONY: all netlist cosim flow gates quiescent-gates sim mc crossings model yield layout plot curves datasheet test pytest signoff clean
 
 all: netlist cosim $(GDS)
 
@@ -46,6 +49,20 @@ cosim: $(COSIM)
 
 $(COSIM): $(RTL) scripts/cosim.sh
 	scripts/cosim.sh $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Controller through the OpenROAD flow, and on transistors
+# ------------------------------------------------------------------------------
+
+flow: $(FLOW_DONE)
+
+$(FLOW_DONE): rtl/railkeep_ctrl.sv $(wildcard flow/*)
+	flow/run_flow.sh build/flow
+
+gates: $(GATES)
+
+$(GATES): $(FLOW_DONE) scripts/gate_netlist.py spice/railkeep_ctrl_cosim.spice
+	$(PYTHON) scripts/gate_netlist.py $(FLOW_V) $@
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -89,6 +106,12 @@ crossings: all
 	signoff sim crossings/crossings.toml droop_response trim_span unit_spread load_step \
 	    --corner $(CROSSINGS) --out build/crossings -j $(JOBS) | tee build/crossings.log
 	$(PYTHON) scripts/crossings_table.py build/crossings.log doc/crossings_table.rst
+
+# Quiescent current with the routed controller on transistors. It takes hours,
+# so it runs outside sign-off, and its result is recorded in the README.
+quiescent-gates: all gates
+	signoff sim $(CONFIG) quiescent_gates --corner typical --at vdd=1.2 --at iload=0.1m \
+	    --out build/quiescent_gates
 
 # ------------------------------------------------------------------------------
 # Event-driven model

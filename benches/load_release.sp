@@ -10,6 +10,7 @@ load_release: warm start at 3 mA, then release to 0.1 mA in 20 ns
 .param preset=1 preset_code={code_3m} preset_trim=0
 .include $ROOT/spice/droop_path.spice
 .include $ROOT/spice/elm_railkeep.spice
+.include $ROOT/spice/railkeep_ctrl_cosim.spice
 .include $ROOT/benches/fixture.spice
 
 iload_ref load_sup LOADREF pwl(0 300u {t_release} 300u {t_release+20n} 10u)

@@ -8,6 +8,7 @@ model_step: warm start at the 0.4 mA code, then 0.4 to 3 mA in 20 ns
 .param t_enable = 20n
 .param t_code   = 464n
 .include $ROOT/spice/elm_railkeep.spice
+.include $ROOT/spice/railkeep_ctrl_cosim.spice
 
 * ------------------------------------------------------------------------------
 * Supply, reference and bias

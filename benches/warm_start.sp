@@ -13,6 +13,7 @@ warm_start: enable from a stored code and trim, settling at a fixed load
 .param preset_trim=0
 .include $ROOT/spice/droop_path.spice
 .include $ROOT/spice/elm_railkeep.spice
+.include $ROOT/spice/railkeep_ctrl_cosim.spice
 .include $ROOT/benches/fixture.spice
 
 iload_ref load_sup LOADREF {iload/10}

@@ -274,9 +274,37 @@ def step_response(table, vdd, step, before, stop, prefix="", locked_for=0.0):
     return figures
 
 
-def quiescent(table, start, stop):
+def quiescent(table, vdd, start, stop, gates=True):
+    """Currents over a window of TRACK, with the logic on its own supply source.
+
+    IQ is printed only where VOUT stays within the settling band over the
+    whole window, because a current taken while the loop still moves is no
+    quiescent current. With the controller in d_cosim (gates false) the logic
+    draws nothing, so neither logic_ua nor iq_ua is printed.
+    """
+    time = table["time"]
+    logic = vdd / 2
     total = table["ivin"] + table["ivref"] + table["iibias"] - table["iload"]
-    return {"analog_ua": 1e6 * mean(table["time"], total, start, stop)}
+    supply = mean(time, total, start, stop)
+    logic_current = mean(time, table["ilogic"], start, stop)
+    figures = {"analog_ua": 1e6 * (supply - logic_current)}
+    if gates:
+        figures["logic_ua"] = 1e6 * logic_current
+
+    low, high = extremes(time, table["vout"], start, stop)
+    figures["vout_mean_mv"] = 1e3 * mean(time, table["vout"], start, stop)
+    figures["peak_error_mv"] = 1e3 * max(abs(high - TARGET_V), abs(low - TARGET_V))
+
+    inside = (time >= start) & (time <= stop)
+    code = np.zeros(np.count_nonzero(inside), dtype=int)
+    for bit in range(11):
+        code += (table[f"code{bit}"][inside] > logic).astype(int) << bit
+    figures["code_min"] = int(code.min())
+    figures["code_max"] = int(code.max())
+
+    if gates and max(abs(low - TARGET_V), abs(high - TARGET_V)) <= BAND_V:
+        figures["iq_ua"] = 1e6 * supply
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -290,7 +318,7 @@ REQUIRED = {
                    + [f"trim{bit}" for bit in range(5)]),
     "load_step": ["vout", "locked"],
     "load_release": ["vout", "locked"],
-    "quiescent": ["ivin", "ivref", "iibias", "iload"],
+    "quiescent": ["ivin", "ivref", "iibias", "iload", "ilogic", "vout"] + [f"code{bit}" for bit in range(11)],
 }
 
 
@@ -303,6 +331,8 @@ def main(argv=None):
     parser.add_argument("--step-us", type=float, default=8.0)
     parser.add_argument("--start-us", type=float, default=7.0)
     parser.add_argument("--stop-us", type=float, default=8.0)
+    parser.add_argument("--logic", choices=["gates", "rtl"], default="gates",
+                        help="controller view in the quiescent run (rtl draws no current)")
     parser.add_argument("--locked-us", type=float, default=0.0,
                         help="time LOCKED must have held before the step")
     args = parser.parse_args(argv)
@@ -322,7 +352,7 @@ def main(argv=None):
         elif args.bench == "load_release":
             figures = step_response(table, vdd, step, start, stop, prefix="release_", locked_for=locked_for)
         else:
-            figures = quiescent(table, start, stop)
+            figures = quiescent(table, vdd, start, stop, gates=args.logic == "gates")
     except (MeasureError, KeyError, ValueError) as error:
         print(f"railkeep.measure: {error}", file=sys.stderr)
         return 1

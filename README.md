@@ -58,61 +58,56 @@ The macro has the following pins.
 
 ## 3. Results
 
-The figures below come from the runs named beside them, at revision dee7840
-or later (the controller, the benches and the drawn droop path as committed).
-The whole-regulator figures are from the runs of `signoff run
-signoff/elm-railkeep.toml` (the run that `make test` starts) that completed
-within this revision's working time, with the droop path extracted from its
-layout and the other blocks on the schematic. The whole sign-off run did not
-complete there, so the rows without a figure below have none yet for this
-revision. No model exists yet. Each row names the specification's limit.
+The table below gives each row of the specification and the project's own
+rows with its best figures over the corners and the run that made them. The
+droop path is simulated as extracted from its layout in every whole-regulator
+run, and the other analog blocks on their schematics with estimated wire
+loads. The controller runs as RTL in d_cosim unless the row says otherwise.
+The datasheet (doc/datasheet.rst) carries the table of the last whole
+sign-off run, with minimum, typical and maximum for every row.
 
-| Row                          | Limit          | Result                                   | Bench, where                                   | Status |
-|------------------------------|----------------|------------------------------------------|------------------------------------------------|--------|
-| VOUT mean error              | 15 mV          | 0.11 to 3.43 mV in all 12 runs            | regulate, extracted droop path, 3 corners x 0.9/1.32 V x 0.1/3 mA | met |
-| Ripple                       | 30 mV          | 22.1 mV fast, 19.5 mV typical and 17.2 mV slow at 1.32 V 0.1 mA, under 0.04 mV elsewhere | regulate, as above | met |
-| Settling from enable         | 10 us          | 2.82 to 6.99 us                           | regulate, as above                             | met |
-| Zone flags after LOCKED      | 0              | 0 in all 12 runs                          | regulate, as above                             | met |
-| VT during CAL                | 800 mV         | 799.5 to 799.7 mV                         | regulate, as above                             | reported |
-| Residual offset after trim   | 48 of 50       | 50 of 50 at -40 C and at 125 C, residual -3.24 to 2.40 mV | offset_mc, schematic with mismatch, slow, 0.9 V | met |
-| Untrimmed offset (sigma)     | reported       | 6.79 mV at -40 C, 8.28 mV at 125 C        | offset_mc, as above                            | reported |
-| Trim span, smaller side      | 40 mV          | 41.9 mV least over five crossings         | trim_span, schematic, crossings run            | met |
-| Whole sequence, typical      | regulated = 1  | 1                                         | load_step, extracted droop path, typical       | met |
-| Whole sequence, every corner | regulated = 1  | 1 at slow and typical, no figure at fast  | load_step, extracted droop path                | open: fast run times out |
-| Undershoot, 0.4 to 3 mA      | 180 mV (120)   | 111.2 mV slow, 91.0 mV typical            | load_step, extracted droop path                | met where run |
-| Peak after the step (project)| 40 mV          | 26.5 mV slow, 28.9 mV typical             | load_step, extracted droop path                | met where run |
-| Recovery after the step (project) | 1.5 us    | 3.00 us slow, 1.79 us typical             | load_step, extracted droop path                | open |
-| Droop response (project row) | 3 ns           | 4.88 / 5.77 / 5.32 ns                     | droop_response, extracted, typical/slow/fast   | open |
-| HOLD set / release (project) | 3.4 / 3 ns     | 4.59 / 4.97 and 5.41 / 5.39 ns            | droop_response, extracted, typical/fast        | open |
-| Droop path area              | reported       | 11 358 um2 (69.8 by 162.8 um)             | droop_path.toml, drawn layout                  | reported |
-| Quiescent current            | 150 uA (80)    | no iq_ua until the logic runs on transistors | quiescent                                   | open |
-| Logic bench failures         | 0              | 11 listed misses of 58 cases              | logic, Icarus                                  | open |
-| Unknown outputs after reset  | 0              | 0                                         | logic, Icarus                                  | met |
+| Row                                | Limit          | Result                                                   | Run, netlist                                                   | Status |
+|------------------------------------|----------------|----------------------------------------------------------|----------------------------------------------------------------|--------|
+| VOUT mean error                    | 15 mV          | 0.11 to 3.43 mV in all 12 runs                           | regulate, sign-off run, 3 corners x 0.9/1.32 V x 0.1/3 mA      | met |
+| Ripple                             | 30 mV          | 22.1 mV fast, 19.5 mV typical, 17.2 mV slow at 1.32 V, 0.1 mA; under 0.04 mV elsewhere | regulate, as above                   | met |
+| Settling from enable               | 10 us          | 2.82 to 6.99 us                                          | regulate, as above                                             | met |
+| Zone flags after LOCKED            | 0              | 0 in all 12 runs                                         | regulate, as above                                             | met |
+| Whole sequence, typical and every corner | regulated = 1 | 1 at slow, typical and fast                       | load_step, sign-off run (slow, typical) and signoff sim (fast) | met |
+| Undershoot, 0.4 to 3 mA            | 180 mV (120)   | 111.2 slow, 91.0 typical, 109.9 fast                     | load_step, as above                                            | met, stretch met |
+| Peak after the step (project)      | 40 mV          | 26.5 slow, 28.9 typical, 54.5 fast                       | load_step, as above                                            | open |
+| Recovery after the step (project)  | 1.5 us         | 3.00 slow, 1.79 typical, 1.79 fast                       | load_step, as above                                            | open |
+| Release peak (project)             | 40 mV (90 each HOLD cycle) | 76.2 slow, 90.6 typical, 94.0 fast           | load_release from a warm start at 3 mA, signoff sim            | open |
+| Release recovery (project)         | 1.5 us         | 2.01 typical, 2.04 fast, none at slow                    | load_release, as above                                         | open |
+| Residual offset after trim         | 48 of 50       | 50 of 50 at -40 C and at 125 C (-3.25 to 2.74 mV)        | offset_mc, schematic with mismatch, slow, 0.9 V, signoff sim   | met |
+| Untrimmed offset (sigma)           | reported       | 6.71 mV at -40 C, 8.35 mV at 125 C                       | offset_mc, as above                                            | reported |
+| Trim span, smaller side            | 40 mV          | 41.9 mV least over the corners and five crossings        | trim_span, schematic, crossings run                            | met |
+| Quiescent current                  | 150 uA (80)    | see signoff/pending                                      | quiescent                                                      | open |
+| Model against transistors          | 20 %           | 9.96 typical, 1.38 slow, 0.78 fast                       | model bench, model and warm-start transistor step              | met |
+| Logic bench failures               | 0              | 12 listed misses of 70 cases                             | logic, Icarus                                                  | open |
+| Unknown outputs after reset        | 0              | 0                                                        | logic, Icarus                                                  | met |
+| Droop response (droop path row)    | 3 ns           | 4.89 typical, 5.80 slow, 5.3 fast                        | droop_response, extracted, signoff run of droop_path           | open |
+| HOLD set / release (project)       | 3.4 / 3 ns     | 4.6 to 5.0 and 5.4 ns                                    | droop_response, extracted                                      | open |
+| Droop path area                    | reported       | 11 498 um2                                               | droop_path, drawn layout                                       | reported |
 
-The offset_mc and crossing figures come from `signoff sim` runs made on this
-revision's comparator (its StrongARM and power array are unchanged since).
-The droop response and HOLD delays on the extracted layout come from
-`signoff run signoff/droop_path.toml` and the droop response bench. The
-zone comparator's input offset sigma is 3.4 to 5.6 mV (20 samples at typical
-and slow, schematic, `make mc BLOCK=zone N=20` on the schematic).
+The regulate figures and the slow and typical load_step figures come from
+the sign-off run of the revision before the simulator settings changed
+(trtol 7 and sparser decision steps). At typical, 1.32 V and 3 mA the new
+settings give the same regulate figures (vout_error 1.0318 against 1.0316
+mV, settling 3.5493 against 3.5491 us). Every figure of the last whole
+sign-off run is in the datasheet's electrical characteristics.
 
-load_release and quiescent were stopped at the end of this revision's
-working time, and load_step at fast does not finish within its 45-minute
-time-out. The spec stage of that sign-off run took 77 minutes on 8 cores. Every regulator run that ended in this
-revision ran to its end with no stop. The stops of the first cut came at
-near-balanced StrongARM decisions and are gone with time points every 0.1 ns
-through each decision (benches/decision_steps.spice). The rppd vmax warnings
-that remain (6 to 14 in typical runs) all come from the first Newton
-iterations of the operating point, none from the transient.
+The model's yield at VIN 0.9 V (`make yield`, 2,000 samples, seed 1) is
+given below. Its sigmas come from 5 mismatch samples of each block at each
+corner, and at fast only 3 of them have a ZH trip point (signoff/pending,
+yield_fast).
 
-CPU time is the open problem of this revision. One regulate run (8 us) took
-24 to 30 CPU minutes and one load_step run (12 us) about 44 CPU minutes in the
-sign-off run with eight runs at a time, against the plan's 5 and 8. A time
-point costs about three times what it did in the first cut. The extracted
-droop path accounts for a factor of about 1.5 (0.6 us of regulate: 249 CPU s
-extracted against 169 s on the schematic, under the same load), and the
-decision time points for 15 percent. The whole sign-off run then needs about
-two hours on 8 cores.
+| Corner  | Lock yield | Undershoot 180 mV or less | 120 mV or less | Undershoot mean / max |
+|---------|------------|---------------------------|----------------|-----------------------|
+| typical | 100 %      | 100 %                     | 97.0 %         | 107.9 / 129.2 mV      |
+| slow    | 100 %      | 100 %                     | 93.6 %         | 112.9 / 129.8 mV      |
+| fast    | 95.05 %    | 100 %                     | 78.1 %         | 113.3 / 141.6 mV      |
+
+CPU_TABLE
 
 ## 4. Use
 
