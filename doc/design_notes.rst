@@ -393,3 +393,26 @@ table gives its cause and the fix that was made.
      - None yet. Arming the groups only after ZL has first cleared would
        end it, and needs a controller change with new logic bench and
        transistor runs
+   * - The routed controller is 5309 cells and 35,498 transistors (die
+       0.155 mm2) against the plan's 7,000 transistors, and the macro with
+       C_OUT's 0.133 mm2 is over its 0.2 mm2 budget
+     - 314 registers with registered thermometer outputs, the re-lock's
+       flag and landing logic, and 263 hold delay cells that the fast
+       corner's 0.25 ns clock uncertainty on hold asked for
+     - None yet. Decoding the thermometer next to the array, clock gating
+       of the thermometer groups as planned, and the uncertainty on setup
+       alone are the next steps
+   * - The gate-level quiescent run at typical had not finished after 82 CPU
+       minutes (plan 25), and the gate-level controller alone at slow,
+       0.9 V, -40 C had not either
+     - Every one of the 35,498 transistors is a PSP model evaluated at every
+       time point, about five times the planned count
+     - The sign-off quiescent run keeps the controller in d_cosim and prints
+       analog_ua. The gate-level run is make quiescent-gates, outside
+       sign-off, and the quiescent row stays on the pending list
+   * - Register-to-register slack at the slow Liberty is 12.24 ns, short of
+       the 12.5 ns that the 0.9 V supply asks for (the kit's slow Liberty is
+       at 1.08 V)
+     - The flow's constraint times the 40 MHz clock alone
+     - None yet. A register-to-register maximum delay of 12.5 ns in the
+       constraint file is the next step
