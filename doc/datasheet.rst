@@ -199,6 +199,37 @@ controller). EN rises at 0.1 us.
 .. image:: curve_startup.png
    :width: 560
 
+A warm start (PRESET high at enable) loads the stored code and trim, skips
+CAL and arms the zone comparators when the bias cycles end, 0.44 us after EN.
+The table below gives the warm_start bench with the 0.4 mA code stored and a
+3 mA load, extracted droop path, RTL controller (``signoff sim
+signoff/elm-railkeep.toml warm_start --corner X``). The start-up peak is the
+highest VOUT above 0.80 V before LOCKED, and it is an open design failure
+(signoff/pending, warm_start_overshoot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VOUT within 15 mV
+     - LOCKED
+     - Start-up peak
+   * - typical
+     - 2.48 us
+     - 3.39 us
+     - 78 mV
+   * - slow
+     - 3.35 us
+     - 4.97 us
+     - 27 mV
+   * - fast
+     - 2.08 us
+     - 3.44 us
+     - 143 mV
+
+With the 3 mA code stored and a 0.4 mA load the peak reaches 222 mV at
+typical and 334 mV at fast.
+
 7. Corner crossings
 ===================
 
@@ -224,6 +255,10 @@ The areas of the macro's parts are listed below.
    * - c_out
      - 0.133 mm2
      - 37 cap_cmim devices of 60 by 60 um
+   * - controller
+     - 0.155 mm2 (routed die, 63 647 um2 of cells)
+     - ``make flow``, 5309 cells, OpenROAD flow with the kit's slow and fast
+       Liberty
    * - other blocks
      - not drawn
      -

@@ -79,7 +79,10 @@ project, the entry names the later work, which is also on signoff/pending.
        minutes
      - high
      - Warm start into TRACK with VOUT at 0.8 V for a 2 us run
-     - quiescent with the gate-level netlist (later work: warm start, flow)
+     - make quiescent-gates (benches/quiescent_gates.sp, routed controller).
+       It takes hours on 35,498 transistors, so it is outside sign-off and
+       has not finished; the sign-off quiescent run keeps the controller in
+       d_cosim (pending: quiescent, gate_level_quiescent)
    * - R7
      - Settling against ripple and error at fast, 1.32 V, 3 mA. Peaks reach
        18 to 21 mV while the error and ripple rows pass
@@ -92,7 +95,8 @@ project, the entry names the later work, which is also on signoff/pending.
        about 40 uA against a 35 uA budget
      - medium
      - Clock the registers only in the group at the code's edge
-     - quiescent prints logic_ua (later work: gate-level run)
+     - Not yet made: the routed controller has no clock gating. logic_ua
+       comes from make quiescent-gates, which has not finished
 
 2. Cases from the second review
 ===============================
@@ -137,8 +141,9 @@ the plan as written and is entered here with the rule taken.
      - CMP passes one capture register before any other logic, and the
        tracking loop is sized with that latency
      - fixed: one capture register (decision) samples CMP and every
-       decision is taken from it. The flow's input constraint comes with the
-       flow
+       decision is taken from it. flow/constraint.sdc constrains CMP as
+       arriving 8 ns after the falling clock edge, and the flow bench
+       (make flow) meets both slack rows with it (0.569 and 0.072 ns)
    * - S4
      - A warm start from a code stored at another load settles in about
        48 us, because TRACK moves one unit an update and zone flags are
@@ -149,7 +154,8 @@ the plan as written and is entered here with the rule taken.
      - fixed in the controller: with PRESET high at enable, PRESET_CODE and
        PRESET_TRIM are loaded, CAL is skipped and SEARCH starts from the
        loaded code with the 32-unit step. Logic bench warm-start cases at the
-       three corners. Not yet run on transistors
+       three corners, and the warm_start bench on transistors at the three
+       corners (settling 2.08 to 3.35 us, start-up overshoot still open)
 
 3. Findings on the first cut
 ============================
@@ -283,8 +289,10 @@ were built. Each finding below is carried by the bench named beside it.
      - medium
      - With PRESET, HOLD and the groups arm when the bias cycles end, and a
        held flag starts a re-lock from the preset code
-     - Logic bench warm-start cases at the three corners. The transistor
-       warm-start run comes with the gate-level work
+     - Logic bench warm-start cases at the three corners with a code from
+       another load, and the warm_start bench with the 3 mA code on 0.4 mA
+       at typical and fast (re-lock from the preset code, start-up peak of
+       222 and 334 mV, pending as warm_start_overshoot)
    * - H5
      - A 0.4 to 1.2 mA step at fast leaves group 1 pulsing for 4 ns in 20,
        which 25 ns samples can miss

@@ -116,7 +116,8 @@ that judges every figure against the specification. Only a run whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
 item stands on signoff/pending. ngspice 45 with d_cosim, Verilator, Icarus
 Verilog, xschem, Magic, KLayout, Netgen, the IHP SG13G2 PDK under PDK_ROOT,
-Python 3 with numpy and pytest are needed as well.
+Python 3 with numpy and pytest, and the kit's OpenROAD flow under FLOW_HOME,
+are needed as well (matplotlib only for `make curves`).
 
 The whole regulator (enable, calibration, lock and the 0.4 to 3 mA step with
 20 ns edges) runs with
@@ -138,3 +139,9 @@ The other targets are listed below.
 | `make layout`            | droop path in Magic, KLayout DRC, extraction (LVS runs in signoff)     |
 | `make plot`              | doc/droop_path_layout.png from the layout                              |
 | `make crossings`         | each block's shortest bench and one load_step at five corner crossings |
+| `make model CORNER=fast` | the model bench at one corner, model and transistor undershoot side by side |
+| `make yield`             | 2,000 model samples at VIN 0.9 V at the three corners, lock and droop yield |
+| `make flow`              | the controller through the kit's OpenROAD flow (slow and fast Liberty)  |
+| `make quiescent-gates`   | quiescent current with the routed controller on transistors (hours)    |
+| `make curves`            | the datasheet's curves from the run folders named in the Makefile      |
+| `make datasheet`         | the datasheet's electrical table from the last sign-off run            |
