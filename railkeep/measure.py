@@ -29,9 +29,11 @@ class MeasureError(Exception):
 # Waveform file
 # ------------------------------------------------------------------------------
 
-def load_table(path, required):
+def read_columns(path, required, error=None, kind="waveform"):
+    """Columns of a wrdata file by lower-case name, every required one present."""
+    error = error or MeasureError
     if not os.path.isfile(path):
-        raise MeasureError(f"no waveform file {path}")
+        raise error(f"no {kind} file {path}")
     with open(path) as handle:
         header = handle.readline().split()
         rows = []
@@ -40,20 +42,25 @@ def load_table(path, required):
             if not fields:
                 continue
             if len(fields) != len(header):
-                raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+                raise error(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
             try:
                 rows.append([float(field) for field in fields])
             except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'")
+                raise error(f"{path}:{number}: not a number in '{line.strip()}'")
     if not header:
-        raise MeasureError(f"{path}: empty file")
+        raise error(f"{path}: empty file")
     if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two samples")
+        raise error(f"{path}: fewer than two samples")
     data = np.array(rows)
     table = {name.lower(): data[:, column] for column, name in enumerate(header)}
-    for name in ["time"] + list(required):
+    for name in required:
         if name.lower() not in table:
-            raise MeasureError(f"{path}: no column {name} (has {', '.join(header)})")
+            raise error(f"{path}: no column {name} (has {', '.join(header)})")
+    return table
+
+
+def load_table(path, required):
+    table = read_columns(path, ["time"] + list(required))
     if np.any(np.diff(table["time"]) < 0):
         raise MeasureError(f"{path}: time is not monotonic")
     return table
@@ -82,6 +89,16 @@ def mean(time, value, start, stop):
 def extremes(time, value, start, stop):
     t, v = window(time, value, start, stop)
     return float(v.min()), float(v.max())
+
+
+def steady(time, vout, start, stop):
+    """Mean, error, ripple and peak error of VOUT over the window, in mV."""
+    average = mean(time, vout, start, stop)
+    low, high = extremes(time, vout, start, stop)
+    return {"vout_mean_mv": 1e3 * average,
+            "vout_error_mv": 1e3 * abs(average - TARGET_V),
+            "ripple_mv": 1e3 * (high - low),
+            "peak_error_mv": 1e3 * max(abs(high - TARGET_V), abs(low - TARGET_V))}
 
 
 def settle_time(time, value, start, target=TARGET_V, band=BAND_V):
@@ -158,12 +175,7 @@ def regulate(table, vdd, enable, start, stop):
 
     locked = level_at(time, table["locked"], stop, logic)
     figures["locked"] = int(locked)
-    average = mean(time, vout, start, stop)
-    low, high = extremes(time, vout, start, stop)
-    figures["vout_mean_mv"] = 1e3 * average
-    figures["vout_error_mv"] = 1e3 * abs(average - TARGET_V)
-    figures["ripple_mv"] = 1e3 * (high - low)
-    figures["peak_error_mv"] = 1e3 * max(abs(high - TARGET_V), abs(low - TARGET_V))
+    figures.update(steady(time, vout, start, stop))
 
     settled = settle_time(time, vout, enable)
     if settled is not None:
@@ -231,12 +243,7 @@ def warm_start(table, vdd, enable, start, stop):
     if settled is not None:
         figures["settle_us"] = 1e6 * settled
 
-    average = mean(time, vout, start, stop)
-    low, high = extremes(time, vout, start, stop)
-    figures["vout_mean_mv"] = 1e3 * average
-    figures["vout_error_mv"] = 1e3 * abs(average - TARGET_V)
-    figures["ripple_mv"] = 1e3 * (high - low)
-    figures["peak_error_mv"] = 1e3 * max(abs(high - TARGET_V), abs(low - TARGET_V))
+    figures.update(steady(time, vout, start, stop))
     if locked:
         figures["zone_events"] = sum(rising_edges(time, table[name], logic, start, stop)
                                      for name in ("zh", "zl", "zl1"))
@@ -311,6 +318,11 @@ def quiescent(table, vdd, start, stop, gates=True):
 # Command line
 # ------------------------------------------------------------------------------
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 REQUIRED = {
     "regulate": ["vout", "locked", "cal", "vt", "zh", "zl", "zl1", "iload"] + [f"trim{bit}" for bit in range(5)],
     "warm_start": (["vout", "locked", "cal", "zen", "zh", "zl", "zl1", "iload", "preset"]
@@ -357,8 +369,7 @@ def main(argv=None):
         print(f"railkeep.measure: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

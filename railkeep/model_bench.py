@@ -102,31 +102,10 @@ def figures_of(text):
 
 def table(folder, name, columns):
     """Columns of a wrdata file by name. Sweeps have no time column, so the
-    loader of the regulator measures is not used here."""
+    column reader is used without the time checks of the regulator measures."""
     path = os.path.join(folder, name)
-    if not os.path.isfile(path):
-        raise BenchError(f"no data file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise BenchError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise BenchError(f"{path}:{number}: not a number in '{line.strip()}'")
-    if len(rows) < 2:
-        raise BenchError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    found = {label.lower(): data[:, column] for column, label in enumerate(header)}
-    for column in columns:
-        if column.lower() not in found:
-            raise BenchError(f"{path}: no column {column} (has {', '.join(header)})")
-    if not np.all(np.isfinite(data)):
+    found = measure.read_columns(path, columns, error=BenchError, kind="data")
+    if not all(np.all(np.isfinite(values)) for values in found.values()):
         raise BenchError(f"{path}: values that are not finite")
     return found
 
@@ -411,13 +390,11 @@ def main(argv=None):
                 raise BenchError(f"the transistor run shows no undershoot ({1e3 * undershoot:.2f} mV)")
             figures["undershoot_error_pct"] = 100 * abs(trace.undershoot - undershoot) / undershoot
     except (BenchError, ModelError, OSError) as error:
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
+        measure.print_figures(figures)
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 
