@@ -287,3 +287,14 @@ StrongARM threshold against the trim code at typical, 1.2 V, schematic
 (``signoff sim signoff/elm-railkeep.toml trim_transfer --corner typical``).
 It runs from -55.0 mV at code -15 to +62.5 mV at code +15, monotonic, in
 steps of 2.5 to 5.7 mV.
+
+.. image:: curve_step.png
+   :width: 560
+
+VOUT after the 0.4 to 3 mA step (left, load_step of the sign-off run,
+typical) and after the 3 to 0.1 mA release from a warm start at 3 mA (right,
+``signoff sim signoff/elm-railkeep.toml load_release --corner typical``),
+both with the droop path extracted and 20 ns load edges. After the step the
+comp groups and HOLD fire in turn for about 1.5 us, with VOUT between 710 and
+825 mV, until the re-lock lands. After the release HOLD cycles VOUT between
+about 825 and 890 mV for 1 us while the code steps down.

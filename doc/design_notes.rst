@@ -358,7 +358,8 @@ table gives its cause and the fix that was made.
        27 CPU minutes)
    * - After the 0.4 to 3 mA step at fast, VOUT swings from 690 to 854 mV
        for 1.4 us (peak after the step 54.5 mV against the project's 40 mV,
-       recovery 1.79 us), extracted droop path
+       recovery 1.79 us), extracted droop path. At typical the same swing
+       runs from 710 to 825 mV for 1.5 us
      - The comp groups give 3.4 and 5.6 mA at fast against a 2.6 mA step,
        so they raise VOUT by some 30 mV/ns, and the extracted zone
        comparators release about 5 ns after VOUT recrosses VL1. VOUT then
@@ -416,3 +417,14 @@ table gives its cause and the fix that was made.
      - The flow's constraint times the 40 MHz clock alone
      - None yet. A register-to-register maximum delay of 12.5 ns in the
        constraint file is the next step
+   * - load_step at slow gives regulated = 0 in the sign-off run with trtol
+       7: VOUT is back within 15 mV 3.07 us after the step, at 11.07 us, and
+       the run's last microsecond starts at 11 us (the revision before gave
+       3.00 us and regulated = 1)
+     - After the step group 1 holds VOUT at 760 to 766 mV, just below the
+       band, while the re-lock climbs about 600 units of 4.4 uA, and the
+       landing then overshoots to 826.5 mV
+     - None yet. The recovery row (1.5 us) is missed at every corner for the
+       same reason, and both rows stay on the pending list. A larger re-lock
+       step at slow, where the unit is a fifth of the typical one, is the
+       next attempt

@@ -95,12 +95,17 @@ def startup(run_dir, png):
 # ------------------------------------------------------------------------------
 
 def step(step_dir, release_dir, png):
-    runs = [(step_dir, "load_step.dat", "0.4 to 3 mA"), (release_dir, "load_release.dat", "3 to 0.1 mA")]
+    # The load changes at 8 us in load_step and at 4 us in load_release
+    runs = [(step_dir, "load_step.dat", "0.4 to 3 mA at 8 us", 7.5),
+            (release_dir, "load_release.dat", "3 to 0.1 mA at 4 us", 3.5)]
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
-    for axis, (run_dir, name, title) in zip(axes, runs):
+    for axis, (run_dir, name, title, start) in zip(axes, runs):
         table = load_table(os.path.join(run_dir, name), ["vout"])
         time = 1e6 * table["time"]
-        axis.plot(time, 1e3 * table["vout"], color="tab:blue", linewidth=0.8)
+        shown = time >= start
+        if not shown.any():
+            raise PlotError(f"{run_dir}: {name} ends before {start} us")
+        axis.plot(time[shown], 1e3 * table["vout"][shown], color="tab:blue", linewidth=0.6)
         axis.axhspan(785, 815, color="tab:green", alpha=0.15)
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("time (us)")
