@@ -303,9 +303,7 @@ def quiescent(table, vdd, start, stop, gates=True):
     figures["peak_error_mv"] = 1e3 * max(abs(high - TARGET_V), abs(low - TARGET_V))
 
     inside = (time >= start) & (time <= stop)
-    code = np.zeros(np.count_nonzero(inside), dtype=int)
-    for bit in range(11):
-        code += (table[f"code{bit}"][inside] > logic).astype(int) << bit
+    code = code_series(table, "code", logic)[inside]
     figures["code_min"] = int(code.min())
     figures["code_max"] = int(code.max())
 
