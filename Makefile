@@ -150,6 +150,7 @@ RELEASE_RUN  ?= build/runs/load_release/spec/load_release/typical
 OFFSET_RUN   ?= build/runs/offset_mc
 TRIM_RUN     ?= build/runs/trim_transfer/spec/trim_transfer/typical
 SIGNOFF_RUN  ?= build/signoff/elm-railkeep
+SIGNOFF_RUN_NAME ?= the last sign-off run (signoff run signoff/elm-railkeep.toml)
 
 curves:
 	$(PYTHON) scripts/plot_curves.py startup $(REGULATE_RUN) doc/curve_startup.png
@@ -159,7 +160,7 @@ curves:
 
 datasheet:
 	$(PYTHON) scripts/datasheet_table.py $(SIGNOFF_RUN)/spec/values.csv \
-	    "the sign-off run (signoff run signoff/elm-railkeep.toml)" doc/electrical.rst
+	    "$(SIGNOFF_RUN_NAME)" doc/electrical.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

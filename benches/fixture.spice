@@ -73,4 +73,9 @@ vload     VOUT      load_node  0
 * it the operating point of the regulator with the extracted droop path failed
 * at slow, 1.32 V, -40 C (singular matrix, then gmin and source stepping
 * failed). offset_mc samples run with and without it agree within 0.2 uV.
-.options method=gear reltol=1e-3 rshunt=1e12
+* noopiter starts the operating point at gmin stepping. The plain Newton
+* pass from all nodes at 0 V threw the ladder's rppd internal nodes past
+* their vmax of 9.9e9 V (up to 375 warnings a run) before gmin stepping took
+* over. The transients logged none, and the operating point is the same but
+* for the StrongARM latch, which the first decision sets.
+.options method=gear reltol=1e-3 rshunt=1e12 noopiter

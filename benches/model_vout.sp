@@ -154,7 +154,10 @@ vfull     VOUT      full_node  0
 
 * A 1 TOhm shunt on every node carries the comparators through their trip
 * points in the threshold sweeps, as in the droop response bench
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl2=200
+* itl2 200 (DC sweep iterations a point, default 50): at slow and -40 C the
+* falling threshold sweep needs more than 50 Newton steps where ZL flips
+* at 0.7615 V, and ngspice then stopped the bench
 
 .control
 set num_threads=1

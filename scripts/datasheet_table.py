@@ -8,12 +8,14 @@
 
 VALUES_CSV is the spec/values.csv that `signoff run` leaves, RUN_NAME names
 that run in the table's caption, and the rows' words and limits come from
-the sign-off configuration. A row with no figure is listed as not run.
+the sign-off configuration. A row that the run left with no figure is listed
+as such; its reason stands on signoff/pending.
 """
 
 import csv
 import os
 import sys
+import textwrap
 import tomllib
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -65,10 +67,16 @@ def limit(spec):
 
 
 def table(values, run):
-    lines = [
-        f"The figures below come from {run}. Minimum and maximum are taken over",
-        "every corner and condition of the row, and typical is the typical corner's",
-        "figure (or its range where the row has several conditions there).",
+    caption = (
+        f"The figures below come from {run}. Minimum and maximum are taken over "
+        "every corner and condition of the row, and typical is the typical corner's "
+        "figure (or its range where the row has several conditions there). "
+        "Netlist is the top level's as the run labels it. Every run of the whole "
+        "regulator holds the droop path as extracted from its layout (capacitance "
+        "only) and the other blocks as schematics. A row with no figure has its "
+        "reason on signoff/pending."
+    )
+    lines = textwrap.wrap(caption, 76) + [
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -95,7 +103,7 @@ def table(values, run):
             netlists = sorted({NETLIST_WORDS.get(netlist, netlist) for _, _, netlist in found})
             cells = [number(min(numbers)), typical_text, number(max(numbers)), ", ".join(netlists)]
         else:
-            cells = ["not run", "-", "-", "-"]
+            cells = ["no figure", "-", "-", "-"]
         lines += [
             f"   * - {spec.get('about', spec['name'])} ({spec['name']})",
             f"     - {spec.get('unit', '')}",

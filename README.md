@@ -68,17 +68,17 @@ sign-off run, with minimum, typical and maximum for every row.
 
 | Row                                | Limit          | Result                                                   | Run, netlist                                                   | Status |
 |------------------------------------|----------------|----------------------------------------------------------|----------------------------------------------------------------|--------|
-| VOUT mean error                    | 15 mV          | 0.11 to 3.43 mV in all 12 runs                           | regulate, sign-off run, 3 corners x 0.9/1.32 V x 0.1/3 mA      | met |
-| Ripple                             | 30 mV          | 22.1 mV fast, 19.5 mV typical, 17.2 mV slow at 1.32 V, 0.1 mA; under 0.04 mV elsewhere | regulate, as above                   | met |
-| Settling from enable               | 10 us          | 2.82 to 6.99 us                                          | regulate, as above                                             | met |
+| VOUT mean error                    | 15 mV          | 0.13 to 3.70 mV in all 12 runs                           | regulate, CI sign-off run of c6338ea, 3 corners x 0.9/1.32 V x 0.1/3 mA | met |
+| Ripple                             | 30 mV          | 19.5 mV typical, 17.2 mV slow, 0.77 mV fast at 1.32 V, 0.1 mA; under 0.04 mV elsewhere | regulate, as above                   | met |
+| Settling from enable               | 10 us          | 2.82 to 5.54 us                                          | regulate, as above                                             | met |
 | Zone flags after LOCKED            | 0              | 0 in all 12 runs                                         | regulate, as above                                             | met |
-| Whole sequence, typical and every corner | regulated = 1 | 1 at slow, typical and fast                       | load_step, sign-off run (slow, typical) and signoff sim (fast) | met |
-| Undershoot, 0.4 to 3 mA            | 180 mV (120)   | 111.2 slow, 91.0 typical, 109.9 fast                     | load_step, as above                                            | met, stretch met |
-| Peak after the step (project)      | 40 mV          | 26.5 slow, 28.9 typical, 54.5 fast                       | load_step, as above                                            | open |
-| Recovery after the step (project)  | 1.5 us         | 3.00 slow, 1.79 typical, 1.79 fast                       | load_step, as above                                            | open |
-| Release peak (project)             | 40 mV (90 each HOLD cycle) | 76.2 slow, 90.6 typical, 94.0 fast           | load_release from a warm start at 3 mA, signoff sim            | open |
-| Release recovery (project)         | 1.5 us         | 2.01 typical, 2.04 fast, none at slow                    | load_release, as above                                         | open |
-| Residual offset after trim         | 48 of 50       | 50 of 50 at -40 C and at 125 C (-3.25 to 2.74 mV)        | offset_mc, schematic with mismatch, slow, 0.9 V, signoff sim   | met |
+| Whole sequence, typical and every corner | regulated = 1 | 1 at typical and fast, 0 at slow (back in band at 11.07 us, window from 11 us) | load_step, CI sign-off run of c6338ea | typical met, slow open |
+| Undershoot, 0.4 to 3 mA            | 180 mV (120)   | 109.7 slow, 90.1 typical, 109.4 fast                     | load_step, as above                                            | met, stretch met |
+| Peak after the step (project)      | 40 mV          | 26.5 slow, 24.7 typical, 54.7 fast                       | load_step, as above                                            | open |
+| Recovery after the step (project)  | 1.5 us         | 3.07 slow, 2.07 typical, 1.78 fast                       | load_step, as above                                            | open |
+| Release peak (project)             | 40 mV (90 each HOLD cycle) | 76.2 slow, 90.6 typical, 93.8 fast           | load_release from a warm start at 3 mA, CI sign-off run of c6338ea | open |
+| Release recovery (project)         | 1.5 us         | 2.01 typical, 2.04 fast, none at slow                    | load_release, signoff sim before c6338ea (the CI run printed no recovery) | open |
+| Residual offset after trim         | 48 of 50       | 50 of 50 at -40 C and at 125 C (-3.25 to 2.74 mV)        | offset_mc, schematic with mismatch, slow, 0.9 V, CI sign-off run of c6338ea | met |
 | Untrimmed offset (sigma)           | reported       | 6.71 mV at -40 C, 8.35 mV at 125 C                       | offset_mc, as above                                            | reported |
 | Trim span, smaller side            | 40 mV          | 41.9 mV least over the corners and five crossings        | trim_span, schematic, crossings run                            | met |
 | Quiescent current                  | 150 uA (80)    | see signoff/pending                                      | quiescent                                                      | open |
@@ -86,15 +86,16 @@ sign-off run, with minimum, typical and maximum for every row.
 | Logic bench failures               | 0              | 12 listed misses of 70 cases                             | logic, Icarus                                                  | open |
 | Unknown outputs after reset        | 0              | 0                                                        | logic, Icarus                                                  | met |
 | Droop response (droop path row)    | 3 ns           | 4.89 typical, 5.80 slow, 5.3 fast                        | droop_response, extracted, signoff run of droop_path           | open |
-| HOLD set / release (project)       | 3.4 / 3 ns     | 4.6 to 5.0 and 5.4 ns                                    | droop_response, extracted                                      | open |
+| HOLD set / release (project)       | 3.4 / 3 ns     | 4.60 to 5.00 and 5.48 to 5.50 ns                         | load_release on the extracted droop path, CI sign-off run of c6338ea | open |
 | Droop path area                    | reported       | 11 498 um2                                               | droop_path, drawn layout                                       | reported |
 
-The regulate figures and the slow and typical load_step figures come from
-the sign-off run of the revision before the simulator settings changed
-(trtol 7 and sparser decision steps). At typical, 1.32 V and 3 mA the new
-settings give the same regulate figures (vout_error 1.0318 against 1.0316
-mV, settling 3.5493 against 3.5491 us). Every figure of the last whole
-sign-off run is in the datasheet's electrical characteristics.
+The circuit is the same in revision c6338ea and in this one, so the
+figures of that CI sign-off run (SIGNOFF FAIL there, on the slow load step,
+the slow model bench and the fault that needs it, each since on
+signoff/pending) stand for this revision. The model bench's figures at
+typical and fast come from that run, and at slow from the signoff sim of the
+model bench given in the design notes. Every figure of that run is in the
+datasheet's electrical characteristics.
 
 The model's yield at VIN 0.9 V (`make yield`, 2,000 samples, seed 1) is
 given below. Its sigmas come from 5 mismatch samples of each block at each
@@ -107,7 +108,29 @@ yield_fast).
 | slow    | 100 %      | 100 %                     | 93.6 %         | 112.9 / 129.8 mV      |
 | fast    | 95.05 %    | 100 %                     | 78.1 %         | 113.3 / 141.6 mV      |
 
-CPU_TABLE
+Run time of each bench, from the clean-clone CI sign-off run of revision
+c6338ea (8 runs at once on 8 cores, one ngspice thread a run), measured by
+scripts/run_times.py as the time from a run's deck to its last file. With no
+more runs than cores, this is close to each run's CPU time. The plan's
+budgets are design budgets, not CI gates, and every one that is missed stands
+on signoff/pending (ci_time, gate_level_quiescent).
+
+| Bench                    | Runs | Minutes a run (least to most) | Plan's budget a run | Minutes in all |
+|--------------------------|------|-------------------------------|---------------------|----------------|
+| regulate                 | 12   | 11.3 to 14.4                  | 5                   | 151.3          |
+| load_step                | 3    | 19.2 to 21.1                  | 8                   | 60.8           |
+| load_release             | 3    | 11.7 to 12.5                  | none                | 36.4           |
+| offset_mc (one sample)   | 100  | 0.4 to 0.6                    | 0.5                 | 46.2           |
+| model (block decks, step)| 9    | 0.7 to 7.3                    | none                | 24.6           |
+| droop_response           | 5    | 2.5 to 4.2                    | none                | 16.8           |
+| quiescent (d_cosim)      | 1    | 5.0                           | none                | 5.0            |
+| quiescent, gate level    | 0    | not finished after 82 CPU minutes (make quiescent-gates) | 25 | -    |
+| trim_span                | 3    | 1.1 to 1.2                    | none                | 3.4            |
+| faults (three patches)   | 15   | 0.6 to 4.9                    | none                | 28.9           |
+| whole sign-off run       | 151  | -                             | 200 CPU minutes     | 373.4          |
+
+The whole CI run of that revision took 67 min 46 s on 8 cores; the CI of the
+hand-in after it took 3584 s.
 
 ## 4. Use
 
