@@ -428,3 +428,26 @@ table gives its cause and the fix that was made.
        same reason, and both rows stay on the pending list. A larger re-lock
        step at slow, where the unit is a fifth of the typical one, is the
        next attempt
+   * - The model bench at slow stopped in the sign-off run of revision
+       c6338ea, so model_agreement and model_undershoot had no slow figure
+       and the bias diode fault could catch nothing
+     - The falling sweep of the zone thresholds (VOUT from 0.98 to 0.68 V in
+       0.5 mV steps, -40 C) needed more than the 50 Newton iterations that a
+       DC sweep point is allowed where ZL flips at 0.7615 V, and ngspice then
+       aborted the sweep
+     - itl2 = 200 in the block deck. The sweep alone ran in 39 s, and the
+       model bench at slow (signoff sim, /work/runs/model_slow) gave 1.38 %
+       and 111.6 mV, the same as the run before the stop
+   * - Completed whole-regulator runs logged rppd vmax warnings (202 in
+       regulate at typical, 1.32 V, 3 mA, 375 in load_step at typical)
+     - Every warning came before the transient's first time point, in the
+       plain Newton pass of the operating point from all nodes at 0 V,
+       which throws the ladder's rppd internal nodes past 9.9e9 V before
+       gmin stepping takes over. The transients logged none
+     - noopiter in the fixture, so the operating point starts at gmin
+       stepping. The operating point is the same within 66 uV on every node
+       except the StrongARM latch, which the first decision sets. regulate
+       at typical, 1.32 V, 3 mA then logs no warning and gives the same
+       figures (1.0318 mV, 3.5493 us), and load_step at fast logs none with
+       undershoot 110.0 against 109.4 mV and recovery 1.79 against 1.78 us
+       (signoff sim, /work/runs/noop)

@@ -188,8 +188,10 @@ it. All runs are on the schematic unless the row says extracted.
        the time points. regulate at slow, 1.32 V, 0.1 mA now runs to its end
        (ripple 17.2 mV, settling 5.20 us), as do the other regulate runs and
        load_step at slow and typical that ended in this revision's sign-off
-       run. Their remaining rppd warnings (0 to 14) all come from the first
-       Newton iterations of the operating point
+       run. Their remaining rppd warnings all came from the plain Newton
+       pass of the operating point, which noopiter now skips: regulate at
+       typical, 1.32 V, 3 mA (202 warnings before) and load_step at fast
+       (131 before) log none
    * - L2
      - offset_mc at slow, -40 C: samples 5, 16 and 50 stopped during CAL
      - high
