@@ -15,6 +15,11 @@ set_clock_transition  0.2  [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
+# The kit's slow Liberty is at 1.08 V, and the controller also runs from
+# 0.9 V, where its cells are about twice as slow. Register-to-register paths
+# are therefore held to half the period at that Liberty.
+set_max_delay 12.5 -from [all_registers] -to [all_registers]
+
 # ------------------------------------------------------------------------------
 # Comparator decision
 # ------------------------------------------------------------------------------
