@@ -20,7 +20,8 @@ MOVE_LIMIT    = 32
 APPROACH      = 4
 LADDER_FROM   = 64
 DWELL_CYCLES  = 8
-GALLOP_CYCLES = 2
+HALF_DWELL    = 4
+GALLOP_CYCLES = 1
 BISECT_CYCLES = 4
 BIAS_CYCLES   = 16
 SETTLE_CYCLES = 2
@@ -64,7 +65,7 @@ class Controller:
         turns=0, pinned=False, pin_count=0, bracket=0, bracketed=False, quiet=0,
         warm=False, armed=False, pivot=0, stride=1, streak=0, kicked=False, rising=False,
         leap=1, blind=(0, 0, 0, 0), cleared=False, phase=FLAGS, offset=0, floor_at=0,
-        ceiling=0, target=0, nudge=(False, False), blank=0,
+        ceiling=0, target=0, rung=0, nudge=(False, False), blank=0,
         code=0, trim=0, cal=True, zen=False, hen=False, locked=False,
         level_last=0, level_older=0, decision=False, decision_last=False,
         zone_meta=(False,) * 3, zone_seen=(False,) * 3, zone_last=(False,) * 3,
@@ -118,7 +119,7 @@ class Controller:
             "last_up", "last_valid", "high_first", "primed", "turns", "pinned",
             "pin_count", "bracket", "bracketed", "quiet", "warm", "armed", "pivot",
             "stride", "streak", "kicked", "rising", "leap", "blind", "cleared", "phase",
-            "offset", "floor_at", "ceiling", "target", "nudge", "code", "trim", "cal",
+            "offset", "floor_at", "ceiling", "target", "rung", "nudge", "code", "trim", "cal",
             "locked")}
         d["upper"] = not s.upper
         d["blank"] = s.blank - 1 if s.blank else 0
@@ -138,7 +139,7 @@ class Controller:
         behind = (high_seen and not (low_any_seen or low_any_last)) if s.rising else low_seen
         deep = (s.zone_seen[2] or s.zone_level[1] or s.zone_level[2]) if s.rising else s.zone_level[0]
 
-        floor_leap = max(s.level >> 7, 1)
+        floor_leap = max(s.level >> 6, 1)
         ceiling_leap = min(max(s.level >> 4, 4), MOVE_LIMIT)
         start_relock = False
 
@@ -308,25 +309,31 @@ class Controller:
                 else:
                     undo = s.blind[1] + s.blind[2] + s.blind[3]
                     target = moved(s.level, not s.rising, undo)
-                    d.update(target=target, phase=LADDER, offset=APPROACH, count=0,
+                    rung = max(target >> 5, APPROACH)
+                    d.update(target=target, rung=rung, phase=LADDER, offset=rung, count=0,
                              blank=FLAG_LATENCY)
-                    level = toward(s.level, moved(target, s.rising, APPROACH))
+                    level = toward(s.level, moved(target, s.rising, rung))
                     # at light load TRACK alone carries VOUT from the zone edge
                     if target < LADDER_FROM:
                         level = toward(s.level, target)
                         finish = True
             else:
                 if s.phase == LADDER:
-                    if ahead and s.offset <= 8:
+                    if ahead and s.offset <= s.rung << 1:
                         d.update(phase=FLAGS, leap=floor_leap, cleared=False)
-                    elif crossed and s.offset <= 16:
+                    elif crossed and s.offset <= s.rung << 2:
                         finish = True
                         d["offset"] = (s.offset >> 1) + (s.offset >> 2)
                     elif crossed:
-                        d.update(phase=BISECT, count=0, floor_at=s.offset >> 2, ceiling=s.offset,
-                                 offset=(s.offset >> 2) + (s.offset >> 1))
-                    elif s.count >= (DWELL_CYCLES if s.offset <= 16 else GALLOP_CYCLES) and s.offset < 512:
-                        d.update(count=0, offset=s.offset << 1)
+                        d.update(phase=BISECT, count=0, floor_at=max(s.offset - (s.rung << 2), 0),
+                                 ceiling=s.offset,
+                                 offset=s.offset - (s.rung << 1) if s.offset > s.rung << 1 else s.offset >> 1)
+                    else:
+                        dwell = (DWELL_CYCLES if s.offset <= s.rung else
+                                 HALF_DWELL if s.offset <= s.rung << 1 else GALLOP_CYCLES)
+                        if s.count >= dwell and s.offset < 480:
+                            d.update(count=0, offset=s.offset << 1 if s.offset < s.rung << 1
+                                     else s.offset + s.rung)
                 elif s.count == BISECT_CYCLES:
                     d["count"] = 0
                     if crossed:

@@ -35,7 +35,8 @@ module railkeep_ctrl (
     localparam logic [9:0]  APPROACH      = 10'd4;
     localparam logic [10:0] LADDER_FROM   = 11'd64;
     localparam logic [6:0]  DWELL_CYCLES  = 7'd8;
-    localparam logic [6:0]  GALLOP_CYCLES = 7'd2;
+    localparam logic [6:0]  HALF_DWELL    = 7'd4;
+    localparam logic [6:0]  GALLOP_CYCLES = 7'd1;
     localparam logic [6:0]  BISECT_CYCLES = 7'd4;
     localparam logic [6:0]  BIAS_CYCLES   = 7'd16;
     localparam logic [6:0]  SETTLE_CYCLES = 7'd2;
@@ -194,6 +195,7 @@ module railkeep_ctrl (
     logic [9:0]  floor_at,   floor_at_d;
     logic [9:0]  ceiling,    ceiling_d;
     logic [10:0] target,     target_d;
+    logic [9:0]  rung,       rung_d;
     logic [1:0]  nudge,      nudge_d;
     logic [1:0]  blank,      blank_d;
 
@@ -240,6 +242,7 @@ module railkeep_ctrl (
             floor_at    <= '0;
             ceiling     <= '0;
             target      <= '0;
+            rung        <= '0;
             nudge       <= '0;
         end else begin
             state       <= state_d;
@@ -279,6 +282,7 @@ module railkeep_ctrl (
             floor_at    <= floor_at_d;
             ceiling     <= ceiling_d;
             target      <= target_d;
+            rung        <= rung_d;
             nudge       <= nudge_d;
         end
 
@@ -339,6 +343,7 @@ module railkeep_ctrl (
         floor_at_d   = floor_at;
         ceiling_d    = ceiling;
         target_d     = target;
+        rung_d       = rung;
         nudge_d      = nudge;
         blank_d      = blank == '0 ? blank : blank - 2'd1;
         code_d       = code;
@@ -385,8 +390,8 @@ module railkeep_ctrl (
         // The code is about the load over the unit current, so re-lock moves
         // sized as a share of it are the same share of the load at every
         // corner: at most 1/16 of the code, so the moves made on stale
-        // flags stay small, and at least 1/128 of it.
-        floor_leap   = level[10:7] == '0 ? 6'd1 : 6'(level[10:7]);
+        // flags stay small, and at least 1/64 of it.
+        floor_leap   = level[10:6] == '0 ? 6'd1 : 6'(level[10:6]);
         ceiling_leap = level[10:4] < 7'd4 ? 6'd4 : level[10:4] > 7'(MOVE_LIMIT) ? MOVE_LIMIT : 6'(level[10:4]);
 
         case (state)
@@ -598,14 +603,17 @@ module railkeep_ctrl (
             // the one before, which crossed balance, and lands just short.
             //
             // VOUT still sits at the zone edge after the landing. The code
-            // then climbs a ladder of offsets past the landing, 4 and 8 units
-            // for long enough that a current-source array carries VOUT to VT,
-            // then doubling every other cycle, because an array in triode
-            // (low VIN) needs tens of units more at VT than at the zone edge.
-            // A flip of the StrongARM on a rung puts the balance between it
-            // and the rung below: a small bracket is left to TRACK, a large
-            // one is bisected first. A flag seen again on a low rung means
-            // the landing is short, and the flags take over again.
+            // then climbs a ladder of rungs past the landing. A rung is 1/32
+            // of the landing code (at least 4 units), about 100 uA at 3 mA
+            // at every corner. The first rung is held long enough for a
+            // current-source array to carry VOUT to VT and the second half
+            // as long, then the code climbs one rung a cycle, because an
+            // array in triode (low VIN) needs a quarter more code at VT than
+            // at the zone edge. A flip of the StrongARM within four rungs of
+            // the landing is left to TRACK. A later flip was seen up to four
+            // rungs late, so those four rungs are bisected first. A flag seen
+            // again on a low rung means the landing is short, and the flags
+            // take over again.
             //
             // The opposite flag means the code passed balance on stale
             // flags: the moves since are taken back and the re-lock turns.
@@ -641,11 +649,12 @@ module railkeep_ctrl (
                     end else begin
                         undo     = 8'(blind[1]) + 8'(blind[2]) + 8'(blind[3]);
                         target_d = moved(level, !rising, 9'(undo));
+                        rung_d   = target_d[10:5] < 6'(APPROACH) ? APPROACH : 10'(target_d[10:5]);
                         phase_d  = LADDER;
-                        offset_d = APPROACH;
+                        offset_d = rung_d;
                         count_d  = '0;
                         blank_d  = FLAG_LATENCY;
-                        level_d  = toward(level, moved(target_d, rising, 9'(APPROACH)));
+                        level_d  = toward(level, moved(target_d, rising, 9'(rung_d)));
 
                         // At light load a rung is a large part of the load,
                         // and TRACK alone carries VOUT from the zone edge
@@ -656,22 +665,22 @@ module railkeep_ctrl (
                     end
                 end else begin
                     if (phase == LADDER) begin
-                        if (ahead && offset <= 10'd8) begin
+                        if (ahead && offset <= rung << 1) begin
                             phase_d   = FLAGS;
                             leap_d    = floor_leap;
                             cleared_d = 1'b0;
-                        end else if (crossed && offset <= 10'd16) begin
+                        end else if (crossed && offset <= rung << 2) begin
                             finish   = 1'b1;
                             offset_d = (offset >> 1) + (offset >> 2);
                         end else if (crossed) begin
                             phase_d    = BISECT;
                             count_d    = '0;
-                            floor_at_d = offset >> 2;
+                            floor_at_d = offset > rung << 2 ? offset - (rung << 2) : '0;
                             ceiling_d  = offset;
-                            offset_d   = (offset >> 2) + (offset >> 1);
-                        end else if (count >= (offset <= 10'd16 ? DWELL_CYCLES : GALLOP_CYCLES) && offset[9] == 1'b0) begin
+                            offset_d   = offset > rung << 1 ? offset - (rung << 1) : offset >> 1;
+                        end else if (count >= (offset <= rung ? DWELL_CYCLES : offset <= rung << 1 ? HALF_DWELL : GALLOP_CYCLES) && offset < 10'd480) begin
                             count_d  = '0;
-                            offset_d = offset << 1;
+                            offset_d = offset < rung << 1 ? offset << 1 : offset + rung;
                         end
                     end else if (count == BISECT_CYCLES) begin
                         count_d = '0;
