@@ -121,6 +121,22 @@ module railkeep_bench;
 
     // Optional per-cycle trace of the selected cases
     integer trace_file = 0;
+    integer steps_file = 0;
+
+    // Controller inputs just before each rising edge and outputs just after
+    // it, for a replay through the cycle model
+    always @(negedge clk) if (measuring && steps_file != 0) begin
+        #(CLOCK_PERIOD / 2.0 - 0.01);
+        $fdisplay(steps_file, "in %b %b %b%b%b %b%b%b", en, cmp, dut.zone_latch[0], dut.zone_latch[1],
+                  dut.zone_latch[2], dut.zh, dut.zl, dut.zl1);
+    end
+
+    always @(posedge clk) if (measuring && steps_file != 0) begin
+        #(1.0);
+        $fdisplay(steps_file, "out %0d %0d %0d %b", code, dut.state, trim, locked);
+    end
+
+    always @(posedge en) if (steps_file != 0) $fdisplay(steps_file, "enable");
 
     always @(negedge clk) if (measuring && trace_file != 0)
         $fdisplay(trace_file, "%0.3f %0d %0d %0d %0d %0.4f %b%b%b %b %b%b %b", ($realtime - start_time) / 1000.0,
@@ -419,6 +435,7 @@ module railkeep_bench;
         void'($value$plusargs("first=%d", first_case));
         void'($value$plusargs("last=%d", last_case));
         if ($test$plusargs("trace")) trace_file = $fopen("trace.txt", "w");
+        if ($test$plusargs("steps")) steps_file = $fopen("steps.txt", "w");
         #(100.0);
 
         // Loads at each corner
