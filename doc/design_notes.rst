@@ -453,3 +453,19 @@ table gives its cause and the fix that was made.
        figures (1.0318 mV, 3.5493 us), and load_step at fast logs none with
        undershoot 110.0 against 109.4 mV and recovery 1.79 against 1.78 us
        (signoff sim, /work/runs/noop)
+   * - load_step at slow missed the function row after the change to trtol
+       7, with VOUT flat at 760 to 766 mV on ladder rungs of 4, 8 and 16
+       units and then an overshoot to 826.5 mV from the doubling gallop
+     - Ladder rungs fixed in units are a fifth of the current at slow, where
+       the unit is 4.4 uA, and a doubling rung is seen up to three cycles
+       late
+     - Rungs of 1/32 of the landing code (at least 4 units), dwelling 8 and
+       then 4 cycles, then one rung a cycle, with bisection over the last
+       four rungs, and a flag-phase floor of 1/64 of the code. Six attempts
+       on the logic bench plant (slow recovery 2.25 us before, 1.65 to
+       1.93 us after, a floor of 1/32 rejected for a 41.0 mV peak at
+       typical). On transistors with the extracted droop path (signoff sim,
+       /work/runs/relock) load_step regulates at every corner, with
+       recovery 1.76 / 1.69 / 1.79 us at slow / typical / fast (3.07 / 2.07
+       / 1.78 before). The step_recovery row stays open, because the flag
+       phase alone takes 1.2 to 1.45 us
