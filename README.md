@@ -72,10 +72,10 @@ sign-off run, with minimum, typical and maximum for every row.
 | Ripple                             | 30 mV          | 19.5 mV typical, 17.2 mV slow, 0.77 mV fast at 1.32 V, 0.1 mA; under 0.04 mV elsewhere | regulate, as above                   | met |
 | Settling from enable               | 10 us          | 2.82 to 5.54 us                                          | regulate, as above                                             | met |
 | Zone flags after LOCKED            | 0              | 0 in all 12 runs                                         | regulate, as above                                             | met |
-| Whole sequence, typical and every corner | regulated = 1 | 1 at typical and fast, 0 at slow (back in band at 11.07 us, window from 11 us) | load_step, CI sign-off run of c6338ea | typical met, slow open |
-| Undershoot, 0.4 to 3 mA            | 180 mV (120)   | 109.7 slow, 90.1 typical, 109.4 fast                     | load_step, as above                                            | met, stretch met |
-| Peak after the step (project)      | 40 mV          | 26.5 slow, 24.7 typical, 54.7 fast                       | load_step, as above                                            | open |
-| Recovery after the step (project)  | 1.5 us         | 3.07 slow, 2.07 typical, 1.78 fast                       | load_step, as above                                            | open |
+| Whole sequence, typical and every corner | regulated = 1 | 1 at slow, typical and fast                       | load_step, signoff sim with the re-lock in rungs of the landing code (/work/runs/relock) | met |
+| Undershoot, 0.4 to 3 mA            | 180 mV (120)   | 109.75 slow, 90.56 typical, 110.01 fast                  | load_step, as above                                            | met, stretch met |
+| Peak after the step (project)      | 40 mV          | 2.9 slow, 30.0 typical, 54.3 fast                        | load_step, as above                                            | open |
+| Recovery after the step (project)  | 1.5 us         | 1.76 slow, 1.69 typical, 1.79 fast                       | load_step, as above                                            | open |
 | Release peak (project)             | 40 mV (90 each HOLD cycle) | 76.2 slow, 90.6 typical, 93.8 fast           | load_release from a warm start at 3 mA, CI sign-off run of c6338ea | open |
 | Release recovery (project)         | 1.5 us         | 2.01 typical, 2.04 fast, none at slow                    | load_release, signoff sim before c6338ea (the CI run printed no recovery) | open |
 | Residual offset after trim         | 48 of 50       | 50 of 50 at -40 C and at 125 C (-3.25 to 2.74 mV)        | offset_mc, schematic with mismatch, slow, 0.9 V, CI sign-off run of c6338ea | met |
@@ -83,7 +83,7 @@ sign-off run, with minimum, typical and maximum for every row.
 | Trim span, smaller side            | 40 mV          | 41.9 mV least over the corners and five crossings        | trim_span, schematic, crossings run                            | met |
 | Quiescent current                  | 150 uA (80)    | see signoff/pending                                      | quiescent                                                      | open |
 | Model against transistors          | 20 %           | 9.96 typical, 1.38 slow, 0.78 fast                       | model bench, model and warm-start transistor step              | met |
-| Logic bench failures               | 0              | 12 listed misses of 70 cases                             | logic, Icarus                                                  | open |
+| Logic bench failures               | 0              | 11 listed misses of 70 cases                             | logic, Icarus                                                  | open |
 | Unknown outputs after reset        | 0              | 0                                                        | logic, Icarus                                                  | met |
 | Droop response (droop path row)    | 3 ns           | 4.89 typical, 5.80 slow, 5.3 fast                        | droop_response, extracted, signoff run of droop_path           | open |
 | HOLD set / release (project)       | 3.4 / 3 ns     | 4.60 to 5.00 and 5.48 to 5.50 ns                         | load_release on the extracted droop path, CI sign-off run of c6338ea | open |
