@@ -89,13 +89,12 @@ sign-off run, with minimum, typical and maximum for every row.
 | HOLD set / release (project)       | 3.4 / 3 ns     | 4.60 to 5.00 and 5.48 to 5.50 ns                         | load_release on the extracted droop path, CI sign-off run of c6338ea | open |
 | Droop path area                    | reported       | 11 498 um2                                               | droop_path, drawn layout                                       | reported |
 
-The circuit is the same in revision c6338ea and in this one, so the
-figures of that CI sign-off run (SIGNOFF FAIL there, on the slow load step,
-the slow model bench and the fault that needs it, each since on
-signoff/pending) stand for this revision. The model bench's figures at
-typical and fast come from that run, and at slow from the signoff sim of the
-model bench given in the design notes. Every figure of that run is in the
-datasheet's electrical characteristics.
+The regulate, offset, trim and release figures come from the clean-clone CI
+sign-off run of revision c6338ea. The re-lock has changed since, so the
+load_step figures come from signoff sim runs of the new controller. The
+model bench's figures at slow come from signoff sim after the fix to its
+zone threshold sweep (the CI run stopped there). The datasheet's electrical
+characteristics hold every figure of that CI run.
 
 The model's yield at VIN 0.9 V (`make yield`, 2,000 samples, seed 1) is
 given below. Its sigmas come from 5 mismatch samples of each block at each
