@@ -391,9 +391,17 @@ table gives its cause and the fix that was made.
        extracted zone comparators take about 5 ns to release while VOUT
        climbs at 45 to 65 mV/ns, and HOLD turns off the array but not the
        groups
-     - None yet. Arming the groups only after ZL has first cleared would
-       end it, and needs a controller change with new logic bench and
-       transistor runs
+     - None yet. Two attempts arming ZEN on a warm start only after the
+       synchronised ZL had read clear (HEN at once) were run on transistors
+       with the extracted droop path (signoff sim, /work/runs/zen) and not
+       kept. After one clear read the peak from enable was 107.8 / 148.6 mV
+       at typical / fast, because the search added 32 units a clock through
+       the climb and at fast ZL was set again when ZEN armed. After four
+       clear reads with the stored code held 16 clocks it was 107.0 / 118.0
+       mV, with settling at fast 4.57 us and a 13th logic bench miss. The
+       array's own surplus now makes the peak, and HOLD clips it late. A
+       search that moves only after ZL1 and ZL have cleared, by a share of
+       the code, is the next attempt
    * - The routed controller is 5309 cells and 35,498 transistors (die
        0.155 mm2) against the plan's 7,000 transistors, and the macro with
        C_OUT's 0.133 mm2 is over its 0.2 mm2 budget
