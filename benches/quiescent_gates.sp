@@ -20,7 +20,24 @@ quiescent_gates: supply, reference, bias and logic current in TRACK, gate-level 
 * until then, and the load alone would pull VOUT 0.3 V down.
 .param t_load=0.54u
 iload_ref load_sup LOADREF pwl(0 0 {t_load} 0 {t_load+20n} {iload/10})
-.ic v(VOUT)=0.8
+
+* ------------------------------------------------------------------------------
+* Start without an operating point
+* ------------------------------------------------------------------------------
+
+* The operating point of the routed controller (35,498 transistors) sat 2.5
+* hours in gmin stepping without converging, so the run starts by uic. EN is
+* low until t_enable and resets every register asynchronously, so the logic
+* needs no start state. The supply, the ladder taps and VOUT are set here,
+* because uic starts every other node at 0 V, and with VIN at 0 V the power
+* array's junctions empty C_OUT within picoseconds.
+.ic v(vin_node)={vdd} v(VIN)={vdd} v(VOUT)=0.8
+.ic v(xdut.vh)=0.84 v(xdut.vt)=0.80 v(xdut.vl)=0.76 v(xdut.vl1)=0.72
+
+* KLU factors the 128,000 equations about as fast as ngspice's default
+* sparse solver evaluates the devices. The deck has no .noise, which KLU
+* would break.
+.options klu
 
 .save i(vin) i(vref) i(vibias) i(vload) i(v.xdut.vlogic) v(VOUT) v(LOCKED)
 .save v(CODE_10) v(CODE_9) v(CODE_8) v(CODE_7) v(CODE_6) v(CODE_5)
@@ -29,7 +46,7 @@ iload_ref load_sup LOADREF pwl(0 0 {t_load} 0 {t_load+20n} {iload/10})
 * The 0.5 ns step limit of the d_cosim decks serves the controller's output
 * delay there. Gates have none, so steps may grow to 2 ns between clock edges.
 .control
-tran 0.5n 2.1u 0 2n
+tran 0.5n 2.1u 0 2n uic
 let ivin = i(vin)
 let ivref = i(vref)
 let iibias = i(vibias)

@@ -285,9 +285,10 @@ def quiescent(table, vdd, start, stop, gates=True):
     """Currents over a window of TRACK, with the logic on its own supply source.
 
     IQ is printed only where VOUT stays within the settling band over the
-    whole window, because a current taken while the loop still moves is no
-    quiescent current. With the controller in d_cosim (gates false) the logic
-    draws nothing, so neither logic_ua nor iq_ua is printed.
+    whole window and LOCKED is high at its end, because a current taken while
+    the loop still moves is no quiescent current. With the controller in
+    d_cosim (gates false) the logic draws nothing, so neither logic_ua nor
+    iq_ua is printed.
     """
     time = table["time"]
     logic = vdd / 2
@@ -306,8 +307,10 @@ def quiescent(table, vdd, start, stop, gates=True):
     code = code_series(table, "code", logic)[inside]
     figures["code_min"] = int(code.min())
     figures["code_max"] = int(code.max())
+    figures["locked"] = int(level_at(time, table["locked"], stop, logic))
 
-    if gates and max(abs(low - TARGET_V), abs(high - TARGET_V)) <= BAND_V:
+    settled = max(abs(low - TARGET_V), abs(high - TARGET_V)) <= BAND_V
+    if gates and settled and figures["locked"]:
         figures["iq_ua"] = 1e6 * supply
     return figures
 
@@ -328,7 +331,8 @@ REQUIRED = {
                    + [f"trim{bit}" for bit in range(5)]),
     "load_step": ["vout", "locked"],
     "load_release": ["vout", "locked"],
-    "quiescent": ["ivin", "ivref", "iibias", "iload", "ilogic", "vout"] + [f"code{bit}" for bit in range(11)],
+    "quiescent": (["ivin", "ivref", "iibias", "iload", "ilogic", "vout", "locked"]
+                  + [f"code{bit}" for bit in range(11)]),
 }
 
 

@@ -261,11 +261,12 @@ def test_step_response_unlocked_is_not_regulated(tmp_path):
 # quiescent
 # ------------------------------------------------------------------------------
 
-def quiescent_run(vout=0.8, code=6, ilogic=30e-6):
+def quiescent_run(vout=0.8, code=6, ilogic=30e-6, locked_us=0.9):
     time = np.linspace(0, 2.1 * US, 2101)
     columns = {"time": time, "ivin": np.full_like(time, 190e-6), "ivref": np.full_like(time, 5e-6),
                "iibias": np.full_like(time, 5e-6), "iload": np.full_like(time, 100e-6),
-               "ilogic": np.full_like(time, ilogic), "vout": np.full_like(time, 0.8)}
+               "ilogic": np.full_like(time, ilogic), "vout": np.full_like(time, 0.8),
+               "locked": np.where(time > locked_us * US, VDD, 0.0)}
     columns["vout"] = vout(time) if callable(vout) else np.full_like(time, vout)
     codes = code(time) if callable(code) else np.full(len(time), code)
     for bit in range(11):
@@ -311,6 +312,29 @@ def test_quiescent_no_iq_off_target(tmp_path):
     assert "iq_ua" not in figures
     assert figures["logic_ua"] == pytest.approx(30.0, abs=1e-6)
     assert figures["vout_mean_mv"] == pytest.approx(820.0, abs=1e-6)
+
+
+def test_quiescent_locked_late_in_window(tmp_path):
+    # LOCKED may rise inside the window, since a warm start locks on its holds
+    figures = quiescent_figures(tmp_path, locked_us=1.5)
+    assert figures["locked"] == 1
+    assert figures["iq_ua"] == pytest.approx(100.0, abs=1e-6)
+
+
+def test_quiescent_no_iq_unlocked(tmp_path):
+    # LOCKED still low at the window's end: the controller never settled in TRACK
+    figures = quiescent_figures(tmp_path, locked_us=2.2)
+    assert figures["locked"] == 0
+    assert "iq_ua" not in figures
+    assert figures["logic_ua"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_quiescent_needs_locked_column(tmp_path):
+    columns = quiescent_run()
+    del columns["locked"]
+    path = write_table(tmp_path / "quiescent.dat", columns)
+    with pytest.raises(measure.MeasureError, match="no column locked"):
+        measure.load_table(path, measure.REQUIRED["quiescent"])
 
 
 def test_quiescent_rtl_prints_no_logic_or_iq(tmp_path):
