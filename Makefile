@@ -107,8 +107,9 @@ crossings: all
 	    --corner $(CROSSINGS) --out build/crossings -j $(JOBS) | tee build/crossings.log
 	$(PYTHON) scripts/crossings_table.py build/crossings.log doc/crossings_table.rst
 
-# Quiescent current with the routed controller on transistors. It takes hours,
-# so it runs outside sign-off, and its result is recorded in the README.
+# Quiescent current with the routed controller on transistors. It takes 5 to
+# 6 CPU hours, so it runs outside sign-off, and its result is recorded in the
+# README.
 quiescent-gates: all gates
 	signoff sim $(CONFIG) quiescent_gates --corner typical --at vdd=1.2 --at iload=0.1m \
 	    --out build/quiescent_gates

@@ -34,9 +34,24 @@ iload_ref load_sup LOADREF pwl(0 0 {t_load} 0 {t_load+20n} {iload/10})
 .ic v(vin_node)={vdd} v(VIN)={vdd} v(VOUT)=0.8
 .ic v(xdut.vh)=0.84 v(xdut.vt)=0.80 v(xdut.vl)=0.76 v(xdut.vl1)=0.72
 
-* KLU factors the 128,000 equations about as fast as ngspice's default
-* sparse solver evaluates the devices. The deck has no .noise, which KLU
-* would break.
+* Each cap_cmim of the kit has its plate behind a 55 mOhm resistor, on an
+* internal node that uic would start at 0 V whatever its pin is set to. So
+* the plates of C_OUT (37 units) and of the ladder's tap capacitors are set
+* by name, and a renamed unit shows as VOUT or a tap starting near 0 V.
+.ic v(xdut.xladder.xcvt.1)=0.80 v(xdut.xladder.xctap[2].1)=0.84
++ v(xdut.xladder.xctap[1].1)=0.76 v(xdut.xladder.xctap[0].1)=0.72
+.ic v(xdut.xcout.xc[36].1)=0.8 v(xdut.xcout.xc[35].1)=0.8 v(xdut.xcout.xc[34].1)=0.8 v(xdut.xcout.xc[33].1)=0.8
++ v(xdut.xcout.xc[32].1)=0.8 v(xdut.xcout.xc[31].1)=0.8 v(xdut.xcout.xc[30].1)=0.8 v(xdut.xcout.xc[29].1)=0.8
++ v(xdut.xcout.xc[28].1)=0.8 v(xdut.xcout.xc[27].1)=0.8 v(xdut.xcout.xc[26].1)=0.8 v(xdut.xcout.xc[25].1)=0.8
++ v(xdut.xcout.xc[24].1)=0.8 v(xdut.xcout.xc[23].1)=0.8 v(xdut.xcout.xc[22].1)=0.8 v(xdut.xcout.xc[21].1)=0.8
++ v(xdut.xcout.xc[20].1)=0.8 v(xdut.xcout.xc[19].1)=0.8 v(xdut.xcout.xc[18].1)=0.8 v(xdut.xcout.xc[17].1)=0.8
++ v(xdut.xcout.xc[16].1)=0.8 v(xdut.xcout.xc[15].1)=0.8 v(xdut.xcout.xc[14].1)=0.8 v(xdut.xcout.xc[13].1)=0.8
++ v(xdut.xcout.xc[12].1)=0.8 v(xdut.xcout.xc[11].1)=0.8 v(xdut.xcout.xc[10].1)=0.8 v(xdut.xcout.xc[9].1)=0.8
++ v(xdut.xcout.xc[8].1)=0.8 v(xdut.xcout.xc[7].1)=0.8 v(xdut.xcout.xc[6].1)=0.8 v(xdut.xcout.xc[5].1)=0.8
++ v(xdut.xcout.xc[4].1)=0.8 v(xdut.xcout.xc[3].1)=0.8 v(xdut.xcout.xc[2].1)=0.8 v(xdut.xcout.xc[1].1)=0.8
++ v(xdut.xcout.xc[0].1)=0.8
+
+* KLU for the 128,000 equations. The deck has no .noise, which KLU breaks.
 .options klu
 
 .save i(vin) i(vref) i(vibias) i(vload) i(v.xdut.vlogic) v(VOUT) v(LOCKED)
