@@ -477,3 +477,20 @@ table gives its cause and the fix that was made.
        recovery 1.76 / 1.69 / 1.79 us at slow / typical / fast (3.07 / 2.07
        / 1.78 before). The step_recovery row stays open, because the flag
        phase alone takes 1.2 to 1.45 us
+   * - The gate-level quiescent run spent 2.5 hours in dynamic gmin stepping
+       for its operating point and never began the transient
+     - 35,498 PSP transistors with latches that have no unique DC solution
+     - A uic start with the KLU solver. EN is low until t_enable and resets
+       every register, and VIN, VOUT, the ladder taps and the inner plate of
+       every cap_cmim (behind its series resistor, which .ic on the pin does
+       not reach) get initial voltages. The transient now starts after
+       about 2 minutes of parsing, and 120 ns take 19.8 CPU minutes
+       (/work/runs/gates/exp/g1_typ_120n)
+   * - The routed controller draws 716 uA at typical, 1.2 V with EN low and
+       the clock running, and 916 uA after EN rises (528 and 664 uA at slow,
+       0.9 V, -40 C), against the plan's 35 uA for the logic
+     - No clock gating of the thermometer registers, so all 314 registers
+       and the clock tree toggle at 40 MHz. The flow's power report (slow
+       Liberty) gives 0.61 mW of clock and 0.66 mW of registers
+     - None yet. Clock gating of the thermometer groups, a controller and
+       flow change, is the next step, and the quiescent row stays open

@@ -81,7 +81,7 @@ sign-off run, with minimum, typical and maximum for every row.
 | Residual offset after trim         | 48 of 50       | 50 of 50 at -40 C and at 125 C (-3.25 to 2.74 mV)        | offset_mc, schematic with mismatch, slow, 0.9 V, CI sign-off run of c6338ea | met |
 | Untrimmed offset (sigma)           | reported       | 6.71 mV at -40 C, 8.35 mV at 125 C                       | offset_mc, as above                                            | reported |
 | Trim span, smaller side            | 40 mV          | 41.9 mV least over the corners and five crossings        | trim_span, schematic, crossings run                            | met |
-| Quiescent current                  | 150 uA (80)    | see signoff/pending                                      | quiescent                                                      | open |
+| Quiescent current                  | 150 uA (80)    | no figure; the gate-level logic alone draws 716 uA with EN low (120 ns run) | quiescent_gates, gate level, /work/runs/gates/exp/g1_typ_120n | open |
 | Model against transistors          | 20 %           | 9.96 typical, 1.38 slow, 0.78 fast                       | model bench, model and warm-start transistor step              | met |
 | Logic bench failures               | 0              | 11 listed misses of 70 cases                             | logic, Icarus                                                  | open |
 | Unknown outputs after reset        | 0              | 0                                                        | logic, Icarus                                                  | met |
@@ -123,7 +123,7 @@ on signoff/pending (ci_time, gate_level_quiescent).
 | model (block decks, step)| 9    | 0.7 to 7.3                    | none                | 24.6           |
 | droop_response           | 5    | 2.5 to 4.2                    | none                | 16.8           |
 | quiescent (d_cosim)      | 1    | 5.0                           | none                | 5.0            |
-| quiescent, gate level    | 0    | not finished after 82 CPU minutes (make quiescent-gates) | 25 | -    |
+| quiescent, gate level    | 0    | 120 ns in 19.8 CPU minutes, so about 5 to 6 hours for the 2.1 us window (not run) | 25 | -    |
 | trim_span                | 3    | 1.1 to 1.2                    | none                | 3.4            |
 | faults (three patches)   | 15   | 0.6 to 4.9                    | none                | 28.9           |
 | whole sign-off run       | 151  | -                             | 200 CPU minutes     | 373.4          |
