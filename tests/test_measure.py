@@ -329,14 +329,6 @@ def test_quiescent_no_iq_unlocked(tmp_path):
     assert figures["logic_ua"] == pytest.approx(30.0, abs=1e-6)
 
 
-def test_quiescent_needs_locked_column(tmp_path):
-    columns = quiescent_run()
-    del columns["locked"]
-    path = write_table(tmp_path / "quiescent.dat", columns)
-    with pytest.raises(measure.MeasureError, match="no column locked"):
-        measure.load_table(path, measure.REQUIRED["quiescent"])
-
-
 def test_quiescent_rtl_prints_no_logic_or_iq(tmp_path):
     # the controller in d_cosim draws nothing, so IQ would read low
     path = write_table(tmp_path / "quiescent.dat", quiescent_run(ilogic=0.0))
@@ -346,11 +338,12 @@ def test_quiescent_rtl_prints_no_logic_or_iq(tmp_path):
     assert "iq_ua" not in figures and "logic_ua" not in figures
 
 
-def test_quiescent_needs_logic_column(tmp_path):
+@pytest.mark.parametrize("column", ["ilogic", "locked"])
+def test_quiescent_needs_column(tmp_path, column):
     columns = quiescent_run()
-    del columns["ilogic"]
+    del columns[column]
     path = write_table(tmp_path / "quiescent.dat", columns)
-    with pytest.raises(measure.MeasureError, match="no column ilogic"):
+    with pytest.raises(measure.MeasureError, match=f"no column {column}"):
         measure.load_table(path, measure.REQUIRED["quiescent"])
 
 
