@@ -264,7 +264,11 @@ were built. Each finding below is carried by the bench named beside it.
        VOUT stays below VH from the re-lock on
      - Logic bench cases relock_slow_3.5uA_* and relock_typical_23.0uA_*
        (3.5 and 23 uA a unit, three-clock flag latency); load_step
-       peak_after_mv (project row step_peak_after)
+       peak_after_mv (project row step_peak_after) with the ladder in rungs
+       of 1/32 of the landing code: 2.9 / 30.0 / 54.3 mV at slow / typical
+       / fast (signoff sim, extracted droop path). A flag-phase floor of
+       1/32 of the code was tried and gave 41.0 mV at typical on the logic
+       bench plant, so the floor is 1/64
    * - H2
      - HOLD and group 1 fight when the HOLD release is slower than 4.7 ns at
        3 mA
@@ -294,7 +298,9 @@ were built. Each finding below is carried by the bench named beside it.
      - Logic bench warm-start cases at the three corners with a code from
        another load, and the warm_start bench with the 3 mA code on 0.4 mA
        at typical and fast (re-lock from the preset code, start-up peak of
-       222 and 334 mV, pending as warm_start_overshoot)
+       222 and 334 mV, pending as warm_start_overshoot). Two attempts at
+       arming the groups only after ZL clears gave 107 to 149 mV from the
+       array's own surplus and were not kept (design notes)
    * - H5
      - A 0.4 to 1.2 mA step at fast leaves group 1 pulsing for 4 ns in 20,
        which 25 ns samples can miss
