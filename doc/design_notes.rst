@@ -460,7 +460,9 @@ table gives its cause and the fix that was made.
        at typical, 1.32 V, 3 mA then logs no warning and gives the same
        figures (1.0318 mV, 3.5493 us), and load_step at fast logs none with
        undershoot 110.0 against 109.4 mV and recovery 1.79 against 1.78 us
-       (signoff sim, /work/runs/noop)
+       (signoff sim, /work/runs/noop). In the CI run of revision 465d13b the two regulate runs at
+       typical and 0.1 mA still logged 132 and 146 warnings, now in the
+       first gmin steps, so the item stays on the pending list
    * - load_step at slow missed the function row after the change to trtol
        7, with VOUT flat at 760 to 766 mV on ladder rungs of 4, 8 and 16
        units and then an overshoot to 826.5 mV from the doubling gallop

@@ -191,7 +191,8 @@ it. All runs are on the schematic unless the row says extracted.
        run. Their remaining rppd warnings all came from the plain Newton
        pass of the operating point, which noopiter now skips: regulate at
        typical, 1.32 V, 3 mA (202 warnings before) and load_step at fast
-       (131 before) log none
+       (131 before) log none. The regulate runs at typical and 0.1 mA still log 132 and 146
+       in the first gmin steps (pending, rppd_vmax)
    * - L2
      - offset_mc at slow, -40 C: samples 5, 16 and 50 stopped during CAL
      - high
