@@ -143,7 +143,8 @@ the plan as written and is entered here with the rule taken.
      - fixed: one capture register (decision) samples CMP and every
        decision is taken from it. flow/constraint.sdc constrains CMP as
        arriving 8 ns after the falling clock edge, and the flow bench
-       (make flow) meets both slack rows with it (0.569 and 0.072 ns)
+       (make flow) meets both slack rows with it (0.583 and 0.071 ns in the
+       CI sign-off run of revision 465d13b)
    * - S4
      - A warm start from a code stored at another load settles in about
        48 us, because TRACK moves one unit an update and zone flags are

@@ -68,33 +68,33 @@ sign-off run, with minimum, typical and maximum for every row.
 
 | Row                                | Limit          | Result                                                   | Run, netlist                                                   | Status |
 |------------------------------------|----------------|----------------------------------------------------------|----------------------------------------------------------------|--------|
-| VOUT mean error                    | 15 mV          | 0.13 to 3.70 mV in all 12 runs                           | regulate, CI sign-off run of c6338ea, 3 corners x 0.9/1.32 V x 0.1/3 mA | met |
+| VOUT mean error                    | 15 mV          | 0.13 to 3.70 mV in all 12 runs                           | regulate, CI sign-off run of 465d13b, 3 corners x 0.9/1.32 V x 0.1/3 mA | met |
 | Ripple                             | 30 mV          | 19.5 mV typical, 17.2 mV slow, 0.77 mV fast at 1.32 V, 0.1 mA; under 0.04 mV elsewhere | regulate, as above                   | met |
 | Settling from enable               | 10 us          | 2.82 to 5.54 us                                          | regulate, as above                                             | met |
 | Zone flags after LOCKED            | 0              | 0 in all 12 runs                                         | regulate, as above                                             | met |
-| Whole sequence, typical and every corner | regulated = 1 | 1 at slow, typical and fast                       | load_step, signoff sim with the re-lock in rungs of the landing code (/work/runs/relock) | met |
+| Whole sequence, typical and every corner | regulated = 1 | 1 at slow, typical and fast                       | load_step, CI sign-off run of 465d13b | met |
 | Undershoot, 0.4 to 3 mA            | 180 mV (120)   | 109.75 slow, 90.56 typical, 110.01 fast                  | load_step, as above                                            | met, stretch met |
 | Peak after the step (project)      | 40 mV          | 2.9 slow, 30.0 typical, 54.3 fast                        | load_step, as above                                            | open |
 | Recovery after the step (project)  | 1.5 us         | 1.76 slow, 1.69 typical, 1.79 fast                       | load_step, as above                                            | open |
-| Release peak (project)             | 40 mV (90 each HOLD cycle) | 76.2 slow, 90.6 typical, 93.8 fast           | load_release from a warm start at 3 mA, CI sign-off run of c6338ea | open |
-| Release recovery (project)         | 1.5 us         | 2.01 typical, 2.04 fast, none at slow                    | load_release, signoff sim before c6338ea (the CI run printed no recovery) | open |
-| Residual offset after trim         | 48 of 50       | 50 of 50 at -40 C and at 125 C (-3.25 to 2.74 mV)        | offset_mc, schematic with mismatch, slow, 0.9 V, CI sign-off run of c6338ea | met |
+| Release peak (project)             | 40 mV (90 each HOLD cycle) | 76.4 slow, 90.0 typical, 93.5 fast           | load_release from a warm start at 3 mA, CI sign-off run of 465d13b | open |
+| Release recovery (project)         | 1.5 us         | 2.04 typical, 1.57 fast, none at slow                    | load_release, as above                                         | open |
+| Residual offset after trim         | 48 of 50       | 50 of 50 at -40 C and at 125 C (-3.25 to 2.74 mV)        | offset_mc, schematic with mismatch, slow, 0.9 V, CI sign-off run of 465d13b | met |
 | Untrimmed offset (sigma)           | reported       | 6.71 mV at -40 C, 8.35 mV at 125 C                       | offset_mc, as above                                            | reported |
 | Trim span, smaller side            | 40 mV          | 41.9 mV least over the corners and five crossings        | trim_span, schematic, crossings run                            | met |
 | Quiescent current                  | 150 uA (80)    | no figure; the gate-level logic alone draws 716 uA with EN low (120 ns run) | quiescent_gates, gate level, /work/runs/gates/exp/g1_typ_120n | open |
-| Model against transistors          | 20 %           | 9.96 typical, 1.38 slow, 0.78 fast                       | model bench, model and warm-start transistor step              | met |
+| Model against transistors          | 20 %           | 10.16 typical, 1.38 slow, 0.63 fast                      | model bench, model and warm-start transistor step, CI sign-off run of 465d13b | met |
+| Logic slack, slow / fast Liberty   | 0 ns           | 0.583 / 0.071 ns, register to register 1.047 ns within 12.5 ns at slow | flow, routed, CI sign-off run of 465d13b       | met |
+| Routing violations                 | 0              | 0, with 5577 cells, 66 592 um2 of cells on a 0.155 mm2 die | flow, as above                                               | met |
 | Logic bench failures               | 0              | 11 listed misses of 70 cases                             | logic, Icarus                                                  | open |
 | Unknown outputs after reset        | 0              | 0                                                        | logic, Icarus                                                  | met |
 | Droop response (droop path row)    | 3 ns           | 4.89 typical, 5.80 slow, 5.3 fast                        | droop_response, extracted, signoff run of droop_path           | open |
-| HOLD set / release (project)       | 3.4 / 3 ns     | 4.60 to 5.00 and 5.48 to 5.50 ns                         | load_release on the extracted droop path, CI sign-off run of c6338ea | open |
+| HOLD set / release (project)       | 3.4 / 3 ns     | 4.60 to 5.00 and 5.48 to 5.50 ns                         | load_release on the extracted droop path, CI sign-off run of 465d13b | open |
 | Droop path area                    | reported       | 11 498 um2                                               | droop_path, drawn layout                                       | reported |
 
-The regulate, offset, trim and release figures come from the clean-clone CI
-sign-off run of revision c6338ea. The re-lock has changed since, so the
-load_step figures come from signoff sim runs of the new controller. The
-model bench's figures at slow come from signoff sim after the fix to its
-zone threshold sweep (the CI run stopped there). The datasheet's electrical
-characteristics hold every figure of that CI run.
+Every figure above comes from the clean-clone CI sign-off run of revision
+465d13b (SIGNOFF OPEN, every failing item on signoff/pending) unless its
+row names another run. The datasheet's electrical characteristics hold every
+figure of that run.
 
 The model's yield at VIN 0.9 V (`make yield`, 2,000 samples, seed 1) is
 given below. Its sigmas come from 5 mismatch samples of each block at each
