@@ -1,15 +1,10 @@
 # ------------------------------------------------------------------------------
 # test_controller_model.py  Cycle model against the RTL on the plant
 # ------------------------------------------------------------------------------
-import os
-import subprocess
-
 import pytest
 
+from railkeep import logic_bench
 from railkeep.controller import Controller, RELOCK
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = ["rtl/railkeep_ctrl.sv", "tb/logic/railkeep_plant.sv", "tb/logic/railkeep_bench.sv"]
 
 # Bench case indices: the 0.4 to 3 mA step at slow and typical, and the
 # re-lock cases with 3.5 and 23 uA units
@@ -49,15 +44,13 @@ def replay(text):
 @pytest.fixture(scope="module")
 def bench_image(tmp_path_factory):
     work = tmp_path_factory.mktemp("lockstep")
-    subprocess.run(["iverilog", "-g2012", "-o", "bench.vvp"] + [os.path.join(ROOT, path) for path in SOURCES],
-                   cwd=work, check=True, capture_output=True)
+    logic_bench.build(logic_bench.BENCH_SOURCES, "bench.vvp", str(work))
     return work
 
 
 @pytest.mark.parametrize("first, last", CASES)
 def test_model_follows_rtl_through_relock(bench_image, first, last):
-    subprocess.run(["vvp", "-n", "bench.vvp", "+steps", f"+first={first}", f"+last={last}"],
-                   cwd=bench_image, check=True, capture_output=True)
+    logic_bench.simulate("bench.vvp", str(bench_image), ["+steps", f"+first={first}", f"+last={last}"])
     with open(bench_image / "steps.txt") as steps:
         cycles, mismatches, states = replay(steps.read())
     assert cycles > 600 * (last - first + 1)
