@@ -79,3 +79,8 @@ vload     VOUT      load_node  0
 * over. The transients logged none, and the operating point is the same but
 * for the StrongARM latch, which the first decision sets.
 .options method=gear reltol=1e-3 rshunt=1e12 noopiter
+
+* The ladder taps are set for the operating point. Without them the typical
+* runs threw the ladder's and the droop path's rppd internal nodes past vmax
+* (132 warnings) in the first gmin steps, while slow and fast logged none.
+.nodeset v(xdut.VH)=0.84 v(xdut.VT)=0.80 v(xdut.VL)=0.76 v(xdut.VL1)=0.72

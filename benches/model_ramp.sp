@@ -73,7 +73,10 @@ cload_zl   ZL       0          5f
 cload_zl1  ZL1      0          5f
 xwire_hold HOLD     0          cparasitic c=40f
 
-.options method=gear reltol=1e-4
+* Each operating point is found by source stepping alone. Plain Newton threw
+* the droop path's rppd internal nodes past vmax (480 warnings at typical),
+* and gmin stepping after it did the same at slow (122).
+.options method=gear reltol=1e-4 noopiter gminsteps=0
 .save v(ramp_node) v(ZH) v(ZL) v(ZL1) v(HOLD) i(vgroups) i(varray)
 
 .control

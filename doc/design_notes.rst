@@ -463,6 +463,26 @@ table gives its cause and the fix that was made.
        (signoff sim, /work/runs/noop). In the CI run of revision 465d13b the two regulate runs at
        typical and 0.1 mA still logged 132 and 146 warnings, now in the
        first gmin steps, so the item stays on the pending list
+   * - With noopiter, the operating points of regulate at typical (0.9 and
+       1.32 V, 0.1 mA) and of load_release at typical still logged 132, 146
+       and 4 rppd vmax warnings in the first gmin steps, and the model's
+       ramp deck logged 480 at typical in its plain Newton pass
+     - The gmin path is chaotic. The same deck logged 132 warnings with a
+       stop time of 4 or 8 us and none with 1 ns, and slow and fast logged
+       none. The ladder taps start at 0 V, far from their 0.72 to 0.84 V
+     - A .nodeset of the four ladder taps in the fixture. The operating point
+       of the regulate deck, run alone at typical, slow and fast, at 0.9 and
+       1.32 V and 0.1 and 3 mA, and at slow 125 C and fast -40 C, logs no
+       warning with it (132 at each typical point without it), with the
+       same VOUT. load_release at typical then logs none, with a release peak
+       of 90.6 mV and recovery of 2.01 us against 90.0 mV and 2.04 us in CI
+       (signoff sim, /work/runs/me/rel_typ). The ramp deck finds its
+       operating points by source stepping alone (noopiter gminsteps=0),
+       which logs none at the three corners, where noopiter alone still gave
+       122 at slow. Its waveforms agree within 0.6 mV and 0.5 uA. The vout
+       deck's DC sweeps still log 8, 130 and 19 at typical, slow and fast
+       in the gmin steps of a sweep's first point, and noopiter there gave
+       6, 280 and 19, so it was not kept (pending rppd_vmax)
    * - load_step at slow missed the function row after the change to trtol
        7, with VOUT flat at 760 to 766 mV on ladder rungs of 4, 8 and 16
        units and then an overshoot to 826.5 mV from the doubling gallop
