@@ -192,8 +192,12 @@ it. All runs are on the schematic unless the row says extracted.
        run. Their remaining rppd warnings all came from the plain Newton
        pass of the operating point, which noopiter now skips: regulate at
        typical, 1.32 V, 3 mA (202 warnings before) and load_step at fast
-       (131 before) log none. The regulate runs at typical and 0.1 mA still log 132 and 146
-       in the first gmin steps (pending, rppd_vmax)
+       (131 before) log none. The regulate operating points at typical then
+       still logged 132 in the first gmin steps, and none with the ladder
+       taps set by .nodeset (the regulate deck's operating point at the
+       three corners and both crossings, and load_release at typical run
+       whole). The model's vout deck still logs them in its DC sweeps
+       (pending, rppd_vmax)
    * - L2
      - offset_mc at slow, -40 C: samples 5, 16 and 50 stopped during CAL
      - high
