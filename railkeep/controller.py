@@ -33,6 +33,7 @@ LOCK_HOLDS    = 16
 STRIDE_MAX    = 16
 TURN_JUMP     = 16
 PIVOT_HOLDS   = 4
+HUNT_PAIRS    = 5
 MOVE_SPACING  = 3
 FLAG_LATENCY  = 3
 
@@ -63,7 +64,7 @@ class Controller:
         state=OFF, count=0, slot=0, votes=0, cal_sign=0, cal_mag=0, level=0, step=0,
         last_up=False, last_valid=False, upper=False, high_first=False, primed=False,
         turns=0, pinned=False, pin_count=0, bracket=0, bracketed=False, quiet=0,
-        warm=False, armed=False, pivot=0, stride=1, streak=0, kicked=False, rising=False,
+        warm=False, armed=False, pivot=0, stride=1, streak=0, lean=0, lean_up=False, rising=False,
         leap=1, blind=(0, 0, 0, 0), cleared=False, phase=FLAGS, offset=0, floor_at=0,
         ceiling=0, target=0, rung=0, nudge=(False, False), blank=0,
         code=0, trim=0, cal=True, zen=False, hen=False, locked=False,
@@ -118,7 +119,7 @@ class Controller:
             "state", "count", "slot", "votes", "cal_sign", "cal_mag", "level", "step",
             "last_up", "last_valid", "high_first", "primed", "turns", "pinned",
             "pin_count", "bracket", "bracketed", "quiet", "warm", "armed", "pivot",
-            "stride", "streak", "kicked", "rising", "leap", "blind", "cleared", "phase",
+            "stride", "streak", "lean", "lean_up", "rising", "leap", "blind", "cleared", "phase",
             "offset", "floor_at", "ceiling", "target", "rung", "nudge", "code", "trim", "cal",
             "locked")}
         d["upper"] = not s.upper
@@ -189,7 +190,7 @@ class Controller:
             d["count"] = (s.count + 1) & 127
             if s.step == 0 or s.count == SEARCH_CYCLES:
                 d.update(state=TRACK, count=0, turns=0, last_valid=False, primed=False,
-                         quiet=MOVE_SPACING, pivot=s.level, stride=1, streak=0, upper=True,
+                         quiet=MOVE_SPACING, pivot=s.level, stride=1, streak=0, lean=0, upper=True,
                          code=s.level, trim=sign_magnitude(trim_plus))
             elif s.count != 0:
                 move_up = not s.decision
@@ -228,6 +229,17 @@ class Controller:
             if s.upper and s.primed:
                 move_up = not s.high_first and not s.decision
                 move_down = s.high_first and s.decision
+
+                # next to the last turning point a move waits for several pairs past the band
+                if move_up or move_down:
+                    same = s.lean != 0 and s.lean_up == move_up
+                    d["lean"] = (s.lean if s.lean == 7 else s.lean + 1) if same else 1
+                else:
+                    d["lean"] = 0
+                d["lean_up"] = move_up
+                if s.last_valid and s.stride == 1 and s.pivot == s.level and d["lean"] < HUNT_PAIRS:
+                    move_up = move_down = False
+
                 nudged = nudge[0] != nudge[1]
                 if nudged:
                     move_up, move_down = nudge[0], nudge[1]
@@ -257,13 +269,6 @@ class Controller:
                     d.update(stride=1, streak=0)
                 d["level"] = level
 
-                # the update after a kick applies N alone
-                d.update(code=level, kicked=False)
-                if not s.kicked and move_up and level != CODE_MAX:
-                    d.update(code=level + 1, kicked=True)
-                if not s.kicked and move_down and level != 0:
-                    d.update(code=level - 1, kicked=True)
-
                 if moving:
                     d["count"] = 0
                     if turn and s.turns != LOCK_TURNS:
@@ -274,6 +279,10 @@ class Controller:
                 if d["turns"] == LOCK_TURNS or d["count"] == LOCK_HOLDS:
                     d.update(locked=True, armed=True)
             d["nudge"] = tuple(nudge)
+
+            # one unit more for a cycle while the latest decision is low
+            if s.primed:
+                d["code"] = min(d["level"] + int(not s.decision), CODE_MAX)
             start_relock = low_event or high_event
 
         # ----------------------------------------------------------------------
@@ -352,7 +361,7 @@ class Controller:
             if finish:
                 d.update(blank=FLAG_LATENCY, state=TRACK, phase=FLAGS, count=0, last_valid=False,
                          primed=False, quiet=MOVE_SPACING, pivot=level, stride=1, streak=0,
-                         kicked=False, nudge=(False, False), upper=True,
+                         lean=0, nudge=(False, False), upper=True,
                          trim=sign_magnitude(trim_plus))
 
         # a held zone flag in SEARCH or TRACK starts a re-lock from the present code

@@ -48,6 +48,7 @@ module railkeep_ctrl (
     localparam logic [4:0]  STRIDE_MAX    = 5'd16;
     localparam logic [10:0] TURN_JUMP     = 11'd16;
     localparam logic [6:0]  PIVOT_HOLDS   = 7'd4;
+    localparam logic [2:0]  HUNT_PAIRS    = 3'd5;
     localparam logic [1:0]  MOVE_SPACING  = 2'd3;
     localparam logic [1:0]  FLAG_LATENCY  = 2'd3;
 
@@ -185,7 +186,8 @@ module railkeep_ctrl (
     logic [10:0] pivot,      pivot_d;
     logic [4:0]  stride,     stride_d;
     logic [1:0]  streak,     streak_d;
-    logic        kicked,     kicked_d;
+    logic [2:0]  lean,       lean_d;
+    logic        lean_up,    lean_up_d;
     logic        rising,     rising_d;
     logic [5:0]  leap,       leap_d;
     logic [3:0][5:0] blind, blind_d;
@@ -231,7 +233,8 @@ module railkeep_ctrl (
             pivot       <= '0;
             stride      <= 5'd1;
             streak      <= '0;
-            kicked      <= 1'b0;
+            lean        <= '0;
+            lean_up     <= 1'b0;
             rising      <= 1'b0;
             leap        <= 6'd1;
             blind       <= '0;
@@ -271,7 +274,8 @@ module railkeep_ctrl (
             pivot       <= pivot_d;
             stride      <= stride_d;
             streak      <= streak_d;
-            kicked      <= kicked_d;
+            lean        <= lean_d;
+            lean_up     <= lean_up_d;
             rising      <= rising_d;
             leap        <= leap_d;
             blind       <= blind_d;
@@ -333,7 +337,8 @@ module railkeep_ctrl (
         pivot_d      = pivot;
         stride_d     = stride;
         streak_d     = streak;
-        kicked_d     = kicked;
+        lean_d       = lean;
+        lean_up_d    = lean_up;
         rising_d     = rising;
         leap_d       = leap;
         blind_d      = blind;
@@ -467,6 +472,7 @@ module railkeep_ctrl (
                     pivot_d      = level;
                     stride_d     = 5'd1;
                     streak_d     = '0;
+                    lean_d       = '0;
                     upper_d      = 1'b1;
                     code_d       = level;
                     trim_d       = to_sign_magnitude(trim_plus < 0, trim_plus);
@@ -534,6 +540,18 @@ module railkeep_ctrl (
                 if (upper && primed) begin
                     move_up   = !high_first && !decision;
                     move_down = high_first && decision;
+
+                    // Next to the last turning point a move waits for
+                    // several pairs past the band. A load near a whole code
+                    // keeps VOUT just outside the band while the dither
+                    // brings it back slowly, and a move there only hunts.
+                    lean_d    = (move_up || move_down) ? (lean != '0 && lean_up == move_up ? (lean == 3'd7 ? lean : lean + 3'd1) : 3'd1) : '0;
+                    lean_up_d = move_up;
+                    if (last_valid && stride == 5'd1 && pivot == level && lean_d < HUNT_PAIRS) begin
+                        move_up   = 1'b0;
+                        move_down = 1'b0;
+                    end
+
                     if (nudge_d == 2'b01 || nudge_d == 2'b10) begin
                         nudged    = 1'b1;
                         move_up   = nudge_d[0];
@@ -564,19 +582,6 @@ module railkeep_ctrl (
                         streak_d = '0;
                     end
 
-                    // A kick shows in the decisions only after the next
-                    // update, so the update after a kick applies N alone.
-                    code_d   = level_d;
-                    kicked_d = 1'b0;
-                    if (!kicked && move_up && level_d != CODE_MAX) begin
-                        code_d   = level_d + 11'd1;
-                        kicked_d = 1'b1;
-                    end
-                    if (!kicked && move_down && level_d != '0) begin
-                        code_d   = level_d - 11'd1;
-                        kicked_d = 1'b1;
-                    end
-
                     if (move_up || move_down) begin
                         count_d = '0;
                         if (turn && turns != LOCK_TURNS) turns_d = turns + 3'd1;
@@ -590,6 +595,12 @@ module railkeep_ctrl (
                         armed_d  = 1'b1;
                     end
                 end
+
+                // One unit is added for a cycle whenever the latest decision
+                // is low. Its effect reaches the comparator within two
+                // cycles, so a load between two codes is met by dithering
+                // between them instead of a slow limit cycle of N.
+                if (primed) code_d = level_d == CODE_MAX ? level_d : level_d + 11'(!decision);
 
                 start_relock = low_event || high_event;
             end
@@ -706,7 +717,7 @@ module railkeep_ctrl (
                     pivot_d      = level_d;
                     stride_d     = 5'd1;
                     streak_d     = '0;
-                    kicked_d     = 1'b0;
+                    lean_d       = '0;
                     nudge_d      = '0;
                     upper_d      = 1'b1;
                     trim_d       = to_sign_magnitude(trim_plus < 0, trim_plus);

@@ -10,6 +10,9 @@ from railkeep.controller import Controller, RELOCK
 # re-lock cases with 3.5 and 23 uA units
 CASES = [(40, 41), (51, 56)]
 
+# Light load and a load between two codes at fast, where TRACK dithers
+TRACK_CASES = [(6, 7), (11, 11)]
+
 
 def replay(text):
     """Clock the cycle model with the RTL's inputs, return (cycles, mismatches, states)."""
@@ -55,6 +58,15 @@ def test_model_follows_rtl_through_relock(bench_image, first, last):
         cycles, mismatches, states = replay(steps.read())
     assert cycles > 600 * (last - first + 1)
     assert RELOCK in states
+    assert mismatches == []
+
+
+@pytest.mark.parametrize("first, last", TRACK_CASES)
+def test_model_follows_rtl_in_track(bench_image, first, last):
+    logic_bench.simulate("bench.vvp", str(bench_image), ["+steps", f"+first={first}", f"+last={last}"])
+    with open(bench_image / "steps.txt") as steps:
+        cycles, mismatches, _ = replay(steps.read())
+    assert cycles > 600 * (last - first + 1)
     assert mismatches == []
 
 
