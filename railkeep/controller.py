@@ -263,10 +263,8 @@ class Controller:
                     d.update(quiet=0, streak=(s.streak + 1) & 3)
                     if s.streak == 3 and s.stride != STRIDE_MAX:
                         d["stride"] = s.stride << 1
-                elif not moving:
-                    if s.count >= PIVOT_HOLDS - 1:
-                        d["pivot"] = s.level
-                    d.update(stride=1, streak=0)
+                elif not moving and s.count >= PIVOT_HOLDS - 1:
+                    d.update(pivot=s.level, stride=1, streak=0)
                 d["level"] = level
 
                 if moving:
@@ -332,7 +330,7 @@ class Controller:
                         d.update(phase=FLAGS, leap=floor_leap, cleared=False)
                     elif crossed and s.offset <= s.rung << 2:
                         finish = True
-                        d["offset"] = (s.offset >> 1) + (s.offset >> 2)
+                        d["offset"] = s.offset >> 1
                     elif crossed:
                         d.update(phase=BISECT, count=0, floor_at=max(s.offset - (s.rung << 2), 0),
                                  ceiling=s.offset,
@@ -340,7 +338,8 @@ class Controller:
                     else:
                         dwell = (DWELL_CYCLES if s.offset <= s.rung else
                                  HALF_DWELL if s.offset <= s.rung << 1 else GALLOP_CYCLES)
-                        if s.count >= dwell and s.offset < 480:
+                        still_short = not s.decision if s.rising else s.decision
+                        if s.count >= dwell and s.offset < 480 and still_short:
                             d.update(count=0, offset=s.offset << 1 if s.offset < s.rung << 1
                                      else s.offset + s.rung)
                 elif s.count == BISECT_CYCLES:

@@ -528,7 +528,8 @@ module railkeep_ctrl (
 
                 // N moves at most once in four updates, because the capture
                 // and output registers delay the answer by over one update,
-                // and its stride doubles every four moves one way. At a change
+                // and its stride doubles every four moves one way and falls
+                // back to one after four holds. At a change
                 // of direction N goes to the middle of its excursion, where
                 // the charge balances, and rounds towards its last value.
                 // A zone flag read once is a sure decision, because a group
@@ -545,7 +546,9 @@ module railkeep_ctrl (
                     // several pairs past the band. A load near a whole code
                     // keeps VOUT just outside the band while the dither
                     // brings it back slowly, and a move there only hunts.
-                    lean_d    = (move_up || move_down) ? (lean != '0 && lean_up == move_up ? (lean == 3'd7 ? lean : lean + 3'd1) : 3'd1) : '0;
+                    if (!move_up && !move_down)              lean_d = '0;
+                    else if (lean == '0 || lean_up != move_up) lean_d = 3'd1;
+                    else if (lean != 3'd7)                     lean_d = lean + 3'd1;
                     lean_up_d = move_up;
                     if (last_valid && stride == 5'd1 && pivot == level && lean_d < HUNT_PAIRS) begin
                         move_up   = 1'b0;
@@ -576,8 +579,8 @@ module railkeep_ctrl (
                         level_d = moved(level, move_up, 9'(stride));
                         streak_d = streak + 2'd1;
                         if (streak == 2'd3 && stride != STRIDE_MAX) stride_d = stride << 1;
-                    end else if (!move_up && !move_down) begin
-                        if (count >= PIVOT_HOLDS - 7'd1) pivot_d = level;
+                    end else if (!move_up && !move_down && count >= PIVOT_HOLDS - 7'd1) begin
+                        pivot_d  = level;
                         stride_d = 5'd1;
                         streak_d = '0;
                     end
@@ -620,11 +623,15 @@ module railkeep_ctrl (
             // current-source array to carry VOUT to VT and the second half
             // as long, then the code climbs one rung a cycle, because an
             // array in triode (low VIN) needs a quarter more code at VT than
-            // at the zone edge. A flip of the StrongARM within four rungs of
-            // the landing is left to TRACK. A later flip was seen up to four
-            // rungs late, so those four rungs are bisected first. A flag seen
-            // again on a low rung means the landing is short, and the flags
-            // take over again.
+            // at the zone edge. No rung is climbed on a decision that
+            // already reads past VT, because that decision may be the first
+            // of a crossing and a rung then adds 100 uA to the overshoot. A
+            // flip of the StrongARM within four rungs of the landing is left
+            // to TRACK at half the offset, since the code has passed balance
+            // by the time the crossing is confirmed. A later flip was seen up
+            // to four rungs late, so those four rungs are bisected first. A
+            // flag seen again on a low rung means the landing is short, and
+            // the flags take over again.
             //
             // The opposite flag means the code passed balance on stale
             // flags: the moves since are taken back and the re-lock turns.
@@ -682,14 +689,14 @@ module railkeep_ctrl (
                             cleared_d = 1'b0;
                         end else if (crossed && offset <= rung << 2) begin
                             finish   = 1'b1;
-                            offset_d = (offset >> 1) + (offset >> 2);
+                            offset_d = offset >> 1;
                         end else if (crossed) begin
                             phase_d    = BISECT;
                             count_d    = '0;
                             floor_at_d = offset > rung << 2 ? offset - (rung << 2) : '0;
                             ceiling_d  = offset;
                             offset_d   = offset > rung << 1 ? offset - (rung << 1) : offset >> 1;
-                        end else if (count >= (offset <= rung ? DWELL_CYCLES : offset <= rung << 1 ? HALF_DWELL : GALLOP_CYCLES) && offset < 10'd480) begin
+                        end else if (count >= (offset <= rung ? DWELL_CYCLES : offset <= rung << 1 ? HALF_DWELL : GALLOP_CYCLES) && offset < 10'd480 && (rising ? !decision : decision)) begin
                             count_d  = '0;
                             offset_d = offset < rung << 1 ? offset << 1 : offset + rung;
                         end
