@@ -226,14 +226,51 @@ table gives its cause and the fix that was made.
        read in turn, and the blanking after each landing hid the low flag
      - A high flag read with or just after a low one counts as short, and
        within a re-lock only the flag it moves away from is blanked
-   * - Light-load tracking ripple of 30 mV at fast, 0.1 and 0.4 mA, on the
-       plant with the schematic unit current (29.7 uA, 3.4 units at
-       0.1 mA) (still open)
-     - Between two codes the kick and the move spacing leave each code for
-       about 200 ns, and one unit is 30 percent of the load
-     - None yet. Five recorded attempts on the plant (move spacing 2, 1 and
-       0, spacing by stride, a kick at every update, no kick on a turn, no
-       kick below code 16) each left 12 to 50 cases failing against 12
+   * - Light-load tracking ripple of 30 mV at fast, 0.1 and 0.4 mA and
+       between two codes, on the plant with the schematic unit current
+       (29.7 uA, 3.4 units at 0.1 mA)
+     - One unit moves VOUT by 4.1 mV a clock on 180 pF. Between two codes
+       the kick and the move spacing left each code for about 200 ns, and N
+       itself turned between the two codes, so the code reached two units
+       from balance. Five attempts on the kick and the spacing (move spacing
+       2, 1 and 0, spacing by stride, a kick at every update, no kick on a
+       turn, no kick below code 16) each left 12 to 50 cases failing
+     - The kick became a dither: the code is N plus one for every cycle
+       whose latest decision is low, so a load between N and N + 1 is met
+       within two clocks. Next to the last turning point N moves only after
+       five pairs past the band, because near a whole code VOUT comes back
+       slowly and an early move only hunts. Plant ripple 8.1, 6.3 and
+       20.4 mV (was 30.2, 30.8 and 24.1). On transistors at 1.32 V and
+       0.1 mA the ripple is 7.0 mV at typical (was 19.5) and 15.9 mV at fast
+   * - After the 3 to 0.1 mA release with a 26 uA unit at typical, VOUT left
+       the 15 mV band in the regulated window (15.4 mV, plant)
+     - The TRACK limit cycle at 0.1 mA was 19.6 mV wide, so its peaks
+       reached the band edge
+     - The dither above, which brought the ripple to 5.3 mV
+   * - With group 1 pulsing on the 0.4 to 1.2 mA step at fast, TRACK and
+       re-lock alternated to the end of the run (48 zone events, 66 mV of
+       ripple, plant)
+     - Every re-lock landed at code 33 against a balance of 40.4, and in
+       TRACK the group pulses carried VOUT across VT, so the decisions of a
+       pair disagreed and N held until ZL started the next re-lock
+     - The dither adds a unit on each low decision and the stride no longer
+       falls back on a single hold (see below), so each TRACK interval
+       raises the code. The re-locks end at code 38, 2 us after the step
+   * - With the dither, the 0.4 to 3 mA step at typical and the re-lock case
+       with 23 uA units peaked at 40.7 and 40.4 mV on the plant, past VH
+     - The ladder climbed a rung (4 units, about 100 uA) on the cycle VOUT
+       crossed VT, and the crossing is confirmed 2.5 clocks later. The
+       controller before the dither passed both cases only by the phase of
+       the bench's noise: with six noise seeds it passed 4 and 2 of 6
+     - A rung is climbed only on a decision that still reads short, and a
+       confirmed crossing hands over to TRACK at half the offset instead of
+       three quarters. Both cases then pass with all six seeds
+   * - With the dither, the 0.4 to 1.2 mA re-lock case with 23 uA units
+       recovered in 3.2 us and left the band in the regulated window with
+       four of six noise seeds (plant)
+     - A dither pulse brings VOUT into the band for one pair, and that single
+       hold set the stride back to one, so N climbed one unit every 200 ns
+     - The stride and the pivot fall back only after four holds in a row
    * - The kit's DRC flagged pSD.i and pSD.j at the open gate end of devices
        drawn with a bottom gate contact only
      - The generator's guard ring stands too close at the end without a
