@@ -244,7 +244,7 @@ table gives its cause and the fix that was made.
        0.1 mA the ripple is 7.0 mV at typical (was 19.5) and 15.9 mV at fast
        (was 0.77). A load within a tenth of a unit of a whole code still
        makes N hunt between two codes at fast, 16 to 24 mV on the plant,
-       where the kick left VOUT still
+       where the old rule held the code still
    * - After the 3 to 0.1 mA release with a 26 uA unit at typical, VOUT left
        the 15 mV band in the regulated window (15.4 mV, plant)
      - The TRACK limit cycle at 0.1 mA was 19.6 mV wide, so its peaks
