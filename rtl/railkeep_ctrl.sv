@@ -48,6 +48,7 @@ module railkeep_ctrl (
     localparam logic [4:0]  STRIDE_MAX    = 5'd16;
     localparam logic [10:0] TURN_JUMP     = 11'd16;
     localparam logic [6:0]  PIVOT_HOLDS   = 7'd4;
+    localparam logic [2:0]  HUNT_PAIRS    = 3'd5;
     localparam logic [1:0]  MOVE_SPACING  = 2'd3;
     localparam logic [1:0]  FLAG_LATENCY  = 2'd3;
 
@@ -185,7 +186,8 @@ module railkeep_ctrl (
     logic [10:0] pivot,      pivot_d;
     logic [4:0]  stride,     stride_d;
     logic [1:0]  streak,     streak_d;
-    logic        kicked,     kicked_d;
+    logic [2:0]  lean,       lean_d;
+    logic        lean_up,    lean_up_d;
     logic        rising,     rising_d;
     logic [5:0]  leap,       leap_d;
     logic [3:0][5:0] blind, blind_d;
@@ -231,7 +233,8 @@ module railkeep_ctrl (
             pivot       <= '0;
             stride      <= 5'd1;
             streak      <= '0;
-            kicked      <= 1'b0;
+            lean        <= '0;
+            lean_up     <= 1'b0;
             rising      <= 1'b0;
             leap        <= 6'd1;
             blind       <= '0;
@@ -271,7 +274,8 @@ module railkeep_ctrl (
             pivot       <= pivot_d;
             stride      <= stride_d;
             streak      <= streak_d;
-            kicked      <= kicked_d;
+            lean        <= lean_d;
+            lean_up     <= lean_up_d;
             rising      <= rising_d;
             leap        <= leap_d;
             blind       <= blind_d;
@@ -333,7 +337,8 @@ module railkeep_ctrl (
         pivot_d      = pivot;
         stride_d     = stride;
         streak_d     = streak;
-        kicked_d     = kicked;
+        lean_d       = lean;
+        lean_up_d    = lean_up;
         rising_d     = rising;
         leap_d       = leap;
         blind_d      = blind;
@@ -467,6 +472,7 @@ module railkeep_ctrl (
                     pivot_d      = level;
                     stride_d     = 5'd1;
                     streak_d     = '0;
+                    lean_d       = '0;
                     upper_d      = 1'b1;
                     code_d       = level;
                     trim_d       = to_sign_magnitude(trim_plus < 0, trim_plus);
@@ -522,7 +528,8 @@ module railkeep_ctrl (
 
                 // N moves at most once in four updates, because the capture
                 // and output registers delay the answer by over one update,
-                // and its stride doubles every four moves one way. At a change
+                // and its stride doubles every four moves one way and falls
+                // back to one after four holds. At a change
                 // of direction N goes to the middle of its excursion, where
                 // the charge balances, and rounds towards its last value.
                 // A zone flag read once is a sure decision, because a group
@@ -534,6 +541,20 @@ module railkeep_ctrl (
                 if (upper && primed) begin
                     move_up   = !high_first && !decision;
                     move_down = high_first && decision;
+
+                    // Next to the last turning point a move waits for
+                    // several pairs past the band. A load near a whole code
+                    // keeps VOUT just outside the band while the dither
+                    // brings it back slowly, and a move there only hunts.
+                    if (!move_up && !move_down)              lean_d = '0;
+                    else if (lean == '0 || lean_up != move_up) lean_d = 3'd1;
+                    else if (lean != 3'd7)                     lean_d = lean + 3'd1;
+                    lean_up_d = move_up;
+                    if (last_valid && stride == 5'd1 && pivot == level && lean_d < HUNT_PAIRS) begin
+                        move_up   = 1'b0;
+                        move_down = 1'b0;
+                    end
+
                     if (nudge_d == 2'b01 || nudge_d == 2'b10) begin
                         nudged    = 1'b1;
                         move_up   = nudge_d[0];
@@ -558,23 +579,10 @@ module railkeep_ctrl (
                         level_d = moved(level, move_up, 9'(stride));
                         streak_d = streak + 2'd1;
                         if (streak == 2'd3 && stride != STRIDE_MAX) stride_d = stride << 1;
-                    end else if (!move_up && !move_down) begin
-                        if (count >= PIVOT_HOLDS - 7'd1) pivot_d = level;
+                    end else if (!move_up && !move_down && count >= PIVOT_HOLDS - 7'd1) begin
+                        pivot_d  = level;
                         stride_d = 5'd1;
                         streak_d = '0;
-                    end
-
-                    // A kick shows in the decisions only after the next
-                    // update, so the update after a kick applies N alone.
-                    code_d   = level_d;
-                    kicked_d = 1'b0;
-                    if (!kicked && move_up && level_d != CODE_MAX) begin
-                        code_d   = level_d + 11'd1;
-                        kicked_d = 1'b1;
-                    end
-                    if (!kicked && move_down && level_d != '0) begin
-                        code_d   = level_d - 11'd1;
-                        kicked_d = 1'b1;
                     end
 
                     if (move_up || move_down) begin
@@ -590,6 +598,12 @@ module railkeep_ctrl (
                         armed_d  = 1'b1;
                     end
                 end
+
+                // One unit is added for a cycle whenever the latest decision
+                // is low. Its effect reaches the comparator within two
+                // cycles, so a load between two codes is met by dithering
+                // between them instead of a slow limit cycle of N.
+                if (primed) code_d = level_d == CODE_MAX ? level_d : level_d + 11'(!decision);
 
                 start_relock = low_event || high_event;
             end
@@ -609,11 +623,15 @@ module railkeep_ctrl (
             // current-source array to carry VOUT to VT and the second half
             // as long, then the code climbs one rung a cycle, because an
             // array in triode (low VIN) needs a quarter more code at VT than
-            // at the zone edge. A flip of the StrongARM within four rungs of
-            // the landing is left to TRACK. A later flip was seen up to four
-            // rungs late, so those four rungs are bisected first. A flag seen
-            // again on a low rung means the landing is short, and the flags
-            // take over again.
+            // at the zone edge. No rung is climbed on a decision that
+            // already reads past VT, because that decision may be the first
+            // of a crossing and a rung then adds 100 uA to the overshoot. A
+            // flip of the StrongARM within four rungs of the landing is left
+            // to TRACK at half the offset, since the code has passed balance
+            // by the time the crossing is confirmed. A later flip was seen up
+            // to four rungs late, so those four rungs are bisected first. A
+            // flag seen again on a low rung means the landing is short, and
+            // the flags take over again.
             //
             // The opposite flag means the code passed balance on stale
             // flags: the moves since are taken back and the re-lock turns.
@@ -671,14 +689,14 @@ module railkeep_ctrl (
                             cleared_d = 1'b0;
                         end else if (crossed && offset <= rung << 2) begin
                             finish   = 1'b1;
-                            offset_d = (offset >> 1) + (offset >> 2);
+                            offset_d = offset >> 1;
                         end else if (crossed) begin
                             phase_d    = BISECT;
                             count_d    = '0;
                             floor_at_d = offset > rung << 2 ? offset - (rung << 2) : '0;
                             ceiling_d  = offset;
                             offset_d   = offset > rung << 1 ? offset - (rung << 1) : offset >> 1;
-                        end else if (count >= (offset <= rung ? DWELL_CYCLES : offset <= rung << 1 ? HALF_DWELL : GALLOP_CYCLES) && offset < 10'd480) begin
+                        end else if (count >= (offset <= rung ? DWELL_CYCLES : offset <= rung << 1 ? HALF_DWELL : GALLOP_CYCLES) && offset < 10'd480 && (rising ? !decision : decision)) begin
                             count_d  = '0;
                             offset_d = offset < rung << 1 ? offset << 1 : offset + rung;
                         end
@@ -706,7 +724,7 @@ module railkeep_ctrl (
                     pivot_d      = level_d;
                     stride_d     = 5'd1;
                     streak_d     = '0;
-                    kicked_d     = 1'b0;
+                    lean_d       = '0;
                     nudge_d      = '0;
                     upper_d      = 1'b1;
                     trim_d       = to_sign_magnitude(trim_plus < 0, trim_plus);
