@@ -48,10 +48,15 @@ project, the entry names the later work, which is also on signoff/pending.
      - Fine tracking at 1.32 V and light load. The array acts as a current
        source, so a sign-only loop with 25 ns latency swings 110 to 175 mV
      - high
-     - Decision on the falling clock edge, a one-unit proportional kick, and
-       a hold band from two decisions at TRIM + 1 and TRIM - 1
-     - Logic bench plant at 1.32 V, 0.1 and 0.4 mA; regulate ripple (24.8 mV
-       worst) and zone_events (0) in the nine runs that completed
+     - Decision on the falling clock edge and a hold band from two decisions
+       at TRIM + 1 and TRIM - 1. The one-unit proportional kick is now a
+       dither: the code is N plus one in every cycle whose latest decision
+       reads low, and next to its last turn N moves only after five pairs
+       past the band
+     - Logic bench plant at 1.32 V, 0.1 and 0.4 mA (fast 0.1 mA ripple 30.2
+       mV with the kick, 8.1 mV with the dither); regulate at 1.32 V, 0.1 mA
+       gives 7.0 mV at typical and 15.9 mV at fast (signoff sim, revision
+       e8d227f); every regulate run in the sign-off run
    * - R4
      - Calibration with VOUT undriven. An ideal sink pulls VOUT below ground,
        and CAL gates that joined VT to VOUT collapse the reference
