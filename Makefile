@@ -18,7 +18,7 @@ SEED       ?= 1
 LEAVES     := ref_ladder bias zone_comparator strongarm power_array c_out
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 COSIM      := build/cosim/railkeep_cosim.so
-RTL        := rtl/railkeep_ctrl.sv rtl/railkeep_cosim.sv
+RTL        := rtl/railkeep_clock_gate.sv rtl/railkeep_ctrl.sv rtl/railkeep_cosim.sv
 FLOW_DONE  := build/flow/flow.done
 FLOW_V     := build/flow/results/ihp-sg13g2/railkeep_ctrl/base/6_final.v
 GATES      := build/gates/railkeep_ctrl.spice
@@ -56,7 +56,7 @@ $(COSIM): $(RTL) scripts/cosim.sh
 
 flow: $(FLOW_DONE)
 
-$(FLOW_DONE): rtl/railkeep_ctrl.sv $(wildcard flow/*)
+$(FLOW_DONE): rtl/railkeep_clock_gate.sv rtl/railkeep_ctrl.sv $(wildcard flow/*)
 	flow/run_flow.sh build/flow
 
 gates: $(GATES)

@@ -13,9 +13,15 @@ export DESIGN_NAME        = railkeep_ctrl
 export DESIGN_NICKNAME    = railkeep_ctrl
 export PLATFORM           = ihp-sg13g2
 
-export VERILOG_FILES      = $(ROOT_DIR)/rtl/railkeep_ctrl.sv
+export VERILOG_FILES      = $(ROOT_DIR)/rtl/railkeep_clock_gate.sv \
+                            $(ROOT_DIR)/rtl/railkeep_ctrl.sv
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+
+# The platform's OPENROAD_CLKGATE is a plain wire unless this is defined, and
+# the kit's integrated gate it then holds is on the platform's dont-use list,
+# which binds only what synthesis picks itself
+export VERILOG_DEFINES    = -D OPENROAD_CLKGATE
 
 # 40 MHz leaves the paths room, and area mapping cut the routed controller
 # from 5979 to 5309 cells, which the gate-level runs and the logic current

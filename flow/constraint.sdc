@@ -20,6 +20,14 @@ set_timing_derate -late  1.05
 # are therefore held to half the period at that Liberty.
 set_max_delay 12.5 -from [all_registers] -to [all_registers]
 
+# The enables of the clock gates come from the same next-state logic and are
+# held to the same half period. STA does not count the kit's integrated gate
+# among all_registers, so its enable pins are named here.
+set clock_gates [get_cells -hierarchical -filter "ref_name == sg13g2_lgcp_1"]
+if {[llength $clock_gates] > 0} {
+    set_max_delay 12.5 -from [all_registers] -to [get_pins -of_objects $clock_gates -filter "name == GATE"]
+}
+
 # ------------------------------------------------------------------------------
 # Comparator decision
 # ------------------------------------------------------------------------------

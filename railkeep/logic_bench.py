@@ -16,9 +16,9 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join("build", "logic")
-CONTROLLER = "rtl/railkeep_ctrl.sv"
-BENCH_SOURCES = [CONTROLLER, "tb/logic/railkeep_plant.sv", "tb/logic/railkeep_bench.sv"]
-RESET_SOURCES = [CONTROLLER, "tb/logic/railkeep_reset.sv"]
+CONTROLLER_SOURCES = ["rtl/railkeep_clock_gate.sv", "rtl/railkeep_ctrl.sv"]
+BENCH_SOURCES = CONTROLLER_SOURCES + ["tb/logic/railkeep_plant.sv", "tb/logic/railkeep_bench.sv"]
+RESET_SOURCES = CONTROLLER_SOURCES + ["tb/logic/railkeep_reset.sv"]
 
 CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)( .*)?$")
 CASE_REASON = re.compile(r" reason=(\S+)$")

@@ -68,6 +68,27 @@ module railkeep_ctrl (
     assign rst_n = release_sync[1];
 
     // -------------------------------------------------------------------------
+    // Run clock
+    // -------------------------------------------------------------------------
+
+    // Under reset every gate passes one edge and then closes. The reset
+    // clears the registers by itself, but a simulator that starts every
+    // variable at zero with EN already low (Verilator in d_cosim) sees no
+    // reset edge, and that one clock edge clears its registers instead.
+    logic parked, reset_edge;
+
+    always_ff @(posedge clk) parked <= !rst_n;
+
+    assign reset_edge = !rst_n && !parked;
+
+    // Registers that take a new value nearly every cycle share one gate,
+    // which is closed only under reset. Every other group has its own gate
+    // further down.
+    logic clk_run;
+
+    railkeep_clock_gate u_gate_run (.clk(clk), .enable(rst_n || reset_edge), .gated_clk(clk_run));
+
+    // -------------------------------------------------------------------------
     // Comparator capture
     // -------------------------------------------------------------------------
 
@@ -75,7 +96,7 @@ module railkeep_ctrl (
     // the only one that samples cmp and every decision is taken from it.
     logic decision, decision_last;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk_run or negedge rst_n)
         if (!rst_n) begin
             decision      <= 1'b0;
             decision_last <= 1'b0;
@@ -106,7 +127,7 @@ module railkeep_ctrl (
             else      zone_latch[i] <= 1'b0;
     end
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk_run or negedge rst_n)
         if (!rst_n) begin
             zone_meta  <= '0;
             zone_seen  <= '0;
@@ -202,89 +223,6 @@ module railkeep_ctrl (
     logic [10:0] code_d;
     logic [4:0]  trim_d;
     logic        cal_d, locked_d;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            state       <= OFF;
-            count       <= '0;
-            slot        <= '0;
-            votes       <= '0;
-            cal_sign    <= 1'b0;
-            cal_mag     <= '0;
-            level       <= '0;
-            step        <= '0;
-            last_up     <= 1'b0;
-            last_valid  <= 1'b0;
-            upper       <= 1'b0;
-            high_first  <= 1'b0;
-            primed      <= 1'b0;
-            turns       <= '0;
-            pinned      <= 1'b0;
-            pin_count   <= '0;
-            bracket     <= '0;
-            bracketed   <= 1'b0;
-            level_last  <= '0;
-            level_older <= '0;
-            quiet       <= '0;
-            warm        <= 1'b0;
-            armed       <= 1'b0;
-            pivot       <= '0;
-            stride      <= 5'd1;
-            streak      <= '0;
-            kicked      <= 1'b0;
-            rising      <= 1'b0;
-            leap        <= 6'd1;
-            blind       <= '0;
-            blank       <= '0;
-            cleared     <= 1'b0;
-            phase       <= FLAGS;
-            offset      <= '0;
-            floor_at    <= '0;
-            ceiling     <= '0;
-            target      <= '0;
-            rung        <= '0;
-            nudge       <= '0;
-        end else begin
-            state       <= state_d;
-            count       <= count_d;
-            slot        <= slot_d;
-            votes       <= votes_d;
-            cal_sign    <= cal_sign_d;
-            cal_mag     <= cal_mag_d;
-            level       <= level_d;
-            step        <= step_d;
-            last_up     <= last_up_d;
-            last_valid  <= last_valid_d;
-            upper       <= upper_d;
-            high_first  <= high_first_d;
-            primed      <= primed_d;
-            turns       <= turns_d;
-            pinned      <= pinned_d;
-            pin_count   <= pin_count_d;
-            bracket     <= bracket_d;
-            bracketed   <= bracketed_d;
-            level_last  <= level;
-            level_older <= level_last;
-            quiet       <= quiet_d;
-            warm        <= warm_d;
-            armed       <= armed_d;
-            pivot       <= pivot_d;
-            stride      <= stride_d;
-            streak      <= streak_d;
-            kicked      <= kicked_d;
-            rising      <= rising_d;
-            leap        <= leap_d;
-            blind       <= blind_d;
-            blank       <= blank_d;
-            cleared     <= cleared_d;
-            phase       <= phase_d;
-            offset      <= offset_d;
-            floor_at    <= floor_at_d;
-            ceiling     <= ceiling_d;
-            target      <= target_d;
-            rung        <= rung_d;
-            nudge       <= nudge_d;
-        end
 
     // -------------------------------------------------------------------------
     // Next state
@@ -733,31 +671,271 @@ module railkeep_ctrl (
     end
 
     // -------------------------------------------------------------------------
+    // Clock gates
+    // -------------------------------------------------------------------------
+
+    // A gate is open at least for every edge at which one of its registers
+    // takes a new value, so every register holds exactly what it would hold
+    // on the free clock. Most enables compare the next value with the
+    // present one. The re-lock groups change only in RELOCK or as it starts,
+    // and are gated by state, which keeps the compare off their long paths.
+    logic [15:0] coarse_d;
+    logic [63:0] fine_d;
+
+    assign coarse_d = coarse_of(code_d[10:6]);
+    assign fine_d   = fine_of(code_d[10], code_d[6:0]);
+
+    logic       enable_count, enable_track, enable_level, enable_cal;
+    logic       enable_search, enable_relock, enable_ladder, enable_code;
+    logic [1:0] enable_coarse;
+    logic [7:0] enable_fine;
+
+    assign enable_count  = reset_edge || rst_n && {count_d, quiet_d, blank_d} != {count, quiet, blank};
+    assign enable_track  = reset_edge || rst_n && {primed_d, kicked_d, nudge_d, last_up_d, last_valid_d, turns_d, streak_d, stride_d}
+                                              != {primed, kicked, nudge, last_up, last_valid, turns, streak, stride};
+    assign enable_level  = reset_edge || rst_n && {level_d, level, level_last, pivot_d} != {level, level_last, level_older, pivot};
+    assign enable_cal    = reset_edge || rst_n && {slot_d, votes_d, cal_sign_d, cal_mag_d} != {slot, votes, cal_sign, cal_mag};
+    assign enable_search = reset_edge || rst_n && {state_d, armed_d, warm_d, step_d, bracket_d, bracketed_d, pinned_d, pin_count_d}
+                                              != {state, armed, warm, step, bracket, bracketed, pinned, pin_count};
+    assign enable_relock = reset_edge || rst_n && (state == RELOCK || start_relock);
+    assign enable_ladder = reset_edge || rst_n && state == RELOCK;
+    assign enable_code   = reset_edge || rst_n && {code_d, cal_d, armed_d, locked_d} != {code, cal, zen, locked};
+
+    logic       clk_count, clk_track, clk_level, clk_cal;
+    logic       clk_search, clk_relock, clk_ladder, clk_code;
+    logic [1:0] clk_coarse;
+    logic [7:0] clk_fine;
+
+    railkeep_clock_gate u_gate_count  (.clk(clk), .enable(enable_count),  .gated_clk(clk_count));
+    railkeep_clock_gate u_gate_track  (.clk(clk), .enable(enable_track),  .gated_clk(clk_track));
+    railkeep_clock_gate u_gate_level  (.clk(clk), .enable(enable_level),  .gated_clk(clk_level));
+    railkeep_clock_gate u_gate_cal    (.clk(clk), .enable(enable_cal),    .gated_clk(clk_cal));
+    railkeep_clock_gate u_gate_search (.clk(clk), .enable(enable_search), .gated_clk(clk_search));
+    railkeep_clock_gate u_gate_relock (.clk(clk), .enable(enable_relock), .gated_clk(clk_relock));
+    railkeep_clock_gate u_gate_ladder (.clk(clk), .enable(enable_ladder), .gated_clk(clk_ladder));
+    railkeep_clock_gate u_gate_code   (.clk(clk), .enable(enable_code),   .gated_clk(clk_code));
+
+    // Thermometer groups of eight
+    // The enables are taken from the code rather than from the decoded
+    // groups, whose decoder sits at the end of the longest paths. A group
+    // opens when the code moves and the thermometer edge was or will be in
+    // it, or crosses it.
+    logic [6:0] units, units_d;
+
+    assign units   = code[10]   ? code[6:0]   : {1'b0, code[5:0]};
+    assign units_d = code_d[10] ? code_d[6:0] : {1'b0, code_d[5:0]};
+
+    for (genvar g = 0; g < 2; g++) begin : g_coarse_gate
+        assign enable_coarse[g] = reset_edge || rst_n && code_d[10:6] != code[10:6];
+
+        railkeep_clock_gate u_gate (.clk(clk), .enable(enable_coarse[g]), .gated_clk(clk_coarse[g]));
+    end
+
+    for (genvar g = 0; g < 8; g++) begin : g_fine_gate
+        assign enable_fine[g] = reset_edge || rst_n && units_d != units
+                                && (units_d[6:3] == 4'(g) || units[6:3] == 4'(g)
+                                    || (units_d[6:3] > 4'(g)) != (units[6:3] > 4'(g)));
+
+        railkeep_clock_gate u_gate (.clk(clk), .enable(enable_fine[g]), .gated_clk(clk_fine[g]));
+    end
+
+`ifndef SYNTHESIS
+
+    // Closed-gate check
+    // A rule change that writes a group behind its closed gate stops the
+    // simulation here, because the gated register would silently keep its
+    // old value.
+    always @(posedge clk)
+        if (rst_n) begin
+            if (!enable_relock && {rising_d, leap_d, blind_d, cleared_d, phase_d} != {rising, leap, blind, cleared, phase})
+                $fatal(1, "railkeep_ctrl: re-lock flags changed behind a closed clock gate");
+            if (!enable_ladder && {offset_d, floor_at_d, ceiling_d, target_d, rung_d} != {offset, floor_at, ceiling, target, rung})
+                $fatal(1, "railkeep_ctrl: re-lock ladder changed behind a closed clock gate");
+            for (int g = 0; g < 2; g++)
+                if (!enable_coarse[g] && coarse_d[8*g +: 8] != coarse[8*g +: 8])
+                    $fatal(1, "railkeep_ctrl: coarse group %0d changed behind a closed clock gate", g);
+            for (int g = 0; g < 8; g++)
+                if (!enable_fine[g] && fine_d[8*g +: 8] != fine[8*g +: 8])
+                    $fatal(1, "railkeep_ctrl: fine group %0d changed behind a closed clock gate", g);
+        end
+
+`endif
+
+    // -------------------------------------------------------------------------
+    // Register groups
+    // -------------------------------------------------------------------------
+
+    // Update phase
+    always_ff @(posedge clk_run or negedge rst_n)
+        if (!rst_n) begin
+            upper      <= 1'b0;
+            high_first <= 1'b0;
+        end else begin
+            upper      <= upper_d;
+            high_first <= high_first_d;
+        end
+
+    // Counters
+    always_ff @(posedge clk_count or negedge rst_n)
+        if (!rst_n) begin
+            count <= '0;
+            quiet <= '0;
+            blank <= '0;
+        end else begin
+            count <= count_d;
+            quiet <= quiet_d;
+            blank <= blank_d;
+        end
+
+    // Tracking
+    always_ff @(posedge clk_track or negedge rst_n)
+        if (!rst_n) begin
+            primed     <= 1'b0;
+            kicked     <= 1'b0;
+            nudge      <= '0;
+            last_up    <= 1'b0;
+            last_valid <= 1'b0;
+            turns      <= '0;
+            streak     <= '0;
+            stride     <= 5'd1;
+        end else begin
+            primed     <= primed_d;
+            kicked     <= kicked_d;
+            nudge      <= nudge_d;
+            last_up    <= last_up_d;
+            last_valid <= last_valid_d;
+            turns      <= turns_d;
+            streak     <= streak_d;
+            stride     <= stride_d;
+        end
+
+    // Level and its history
+    always_ff @(posedge clk_level or negedge rst_n)
+        if (!rst_n) begin
+            level       <= '0;
+            level_last  <= '0;
+            level_older <= '0;
+            pivot       <= '0;
+        end else begin
+            level       <= level_d;
+            level_last  <= level;
+            level_older <= level_last;
+            pivot       <= pivot_d;
+        end
+
+    // Offset trim
+    always_ff @(posedge clk_cal or negedge rst_n)
+        if (!rst_n) begin
+            slot     <= '0;
+            votes    <= '0;
+            cal_sign <= 1'b0;
+            cal_mag  <= '0;
+        end else begin
+            slot     <= slot_d;
+            votes    <= votes_d;
+            cal_sign <= cal_sign_d;
+            cal_mag  <= cal_mag_d;
+        end
+
+    // Mode and search
+    always_ff @(posedge clk_search or negedge rst_n)
+        if (!rst_n) begin
+            state     <= OFF;
+            armed     <= 1'b0;
+            warm      <= 1'b0;
+            step      <= '0;
+            bracket   <= '0;
+            bracketed <= 1'b0;
+            pinned    <= 1'b0;
+            pin_count <= '0;
+        end else begin
+            state     <= state_d;
+            armed     <= armed_d;
+            warm      <= warm_d;
+            step      <= step_d;
+            bracket   <= bracket_d;
+            bracketed <= bracketed_d;
+            pinned    <= pinned_d;
+            pin_count <= pin_count_d;
+        end
+
+    // Re-lock flags
+    always_ff @(posedge clk_relock or negedge rst_n)
+        if (!rst_n) begin
+            rising  <= 1'b0;
+            leap    <= 6'd1;
+            blind   <= '0;
+            cleared <= 1'b0;
+            phase   <= FLAGS;
+        end else begin
+            rising  <= rising_d;
+            leap    <= leap_d;
+            blind   <= blind_d;
+            cleared <= cleared_d;
+            phase   <= phase_d;
+        end
+
+    // Re-lock ladder
+    always_ff @(posedge clk_ladder or negedge rst_n)
+        if (!rst_n) begin
+            offset   <= '0;
+            floor_at <= '0;
+            ceiling  <= '0;
+            target   <= '0;
+            rung     <= '0;
+        end else begin
+            offset   <= offset_d;
+            floor_at <= floor_at_d;
+            ceiling  <= ceiling_d;
+            target   <= target_d;
+            rung     <= rung_d;
+        end
+
+    // -------------------------------------------------------------------------
     // Registered outputs
     // -------------------------------------------------------------------------
 
     // HOLD and the comp groups arm at lock, or at once on a warm start. HOLD
     // in the start-up search cycles VOUT across VT at heavy load, so the
     // comparator reads lows above balance and the search ends high.
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk_code or negedge rst_n)
         if (!rst_n) begin
             code   <= '0;
-            coarse <= '0;
-            fine   <= '0;
-            trim   <= '0;
             cal    <= 1'b1;
             zen    <= 1'b0;
             hen    <= 1'b0;
             locked <= 1'b0;
         end else begin
             code   <= code_d;
-            coarse <= coarse_of(code_d[10:6]);
-            fine   <= fine_of(code_d[10], code_d[6:0]);
-            trim   <= trim_d;
             cal    <= cal_d;
             zen    <= armed_d;
             hen    <= armed_d;
             locked <= locked_d;
         end
+
+    // The trim steps every cycle in TRACK
+    always_ff @(posedge clk_run or negedge rst_n)
+        if (!rst_n) trim <= '0;
+        else        trim <= trim_d;
+
+    for (genvar g = 0; g < 2; g++) begin : g_coarse
+        logic [7:0] bits;
+
+        always_ff @(posedge clk_coarse[g] or negedge rst_n)
+            if (!rst_n) bits <= '0;
+            else        bits <= coarse_d[8*g +: 8];
+
+        assign coarse[8*g +: 8] = bits;
+    end
+
+    for (genvar g = 0; g < 8; g++) begin : g_fine
+        logic [7:0] bits;
+
+        always_ff @(posedge clk_fine[g] or negedge rst_n)
+            if (!rst_n) bits <= '0;
+            else        bits <= fine_d[8*g +: 8];
+
+        assign fine[8*g +: 8] = bits;
+    end
 
 endmodule
