@@ -53,6 +53,11 @@ export MAKE_TRACKS        = $(FLOW_DIR)/tracks.tcl
 
 # The Liberty fanout limit of 8 holds on the clock tree too
 export CTS_CLUSTER_SIZE   = 8
+
+# Left to itself CTS builds every branch from sg13g2_buf_16. Behind the clock
+# gates most branches drive 8 to 50 sinks, and the root only the gates, so
+# the smaller buffer serves them at a fraction of the clock current.
+export CTS_BUF_LIST       = sg13g2_buf_4
 export CTS_BUF_DISTANCE   = 100
 export HOLD_SLACK_MARGIN  = 0.1
 

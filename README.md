@@ -27,17 +27,18 @@ netlisted at build time. droop_path and the top cell are hand-written SPICE in
 spice/. droop_path is drawn by layout/droop_path.tcl and simulated extracted. The controller is SystemVerilog in rtl/ and runs inside ngspice
 through d_cosim and Verilator.
 
-| Block           | Source                       | Content                                                         |
-|-----------------|------------------------------|-----------------------------------------------------------------|
-| ref_ladder      | xschem/ref_ladder.sch        | 25 rppd units of 8 kOhm, taps VH VT VL VL1, cap_cmim decoupling |
-| bias            | xschem/bias.sch              | NMOS diode for the 5 uA IBIAS pin, gate line NBIAS              |
-| zone_comparator | xschem/zone_comparator.sch   | NMOS-input two-stage continuous-time comparator, hysteresis     |
-| droop_path      | spice/droop_path.spice       | three zone comparators, two comp drivers and groups, hold driver |
-| strongarm       | xschem/strongarm.sch         | StrongARM with SR latch, 5-bit capacitive trim, CAL isolation   |
-| power_array     | xschem/power_array.sch       | 16 coarse and 64 fine PMOS units, one NAND driver each with HOLD |
-| c_out           | xschem/c_out.sch             | 200 pF of cap_cmim                                              |
-| elm_railkeep    | spice/elm_railkeep.spice     | top cell, clock and enable buffers, controller bridges          |
-| railkeep_ctrl   | rtl/railkeep_ctrl.sv         | OFF, CAL, SEARCH, TRACK and RELOCK state machine                |
+| Block               | Source                     | Content                                                          |
+|---------------------|----------------------------|------------------------------------------------------------------|
+| ref_ladder          | xschem/ref_ladder.sch      | 25 rppd units of 8 kOhm, taps VH VT VL VL1, cap_cmim decoupling  |
+| bias                | xschem/bias.sch            | NMOS diode for the 5 uA IBIAS pin, gate line NBIAS               |
+| zone_comparator     | xschem/zone_comparator.sch | NMOS-input two-stage continuous-time comparator, hysteresis      |
+| droop_path          | spice/droop_path.spice     | three zone comparators, two comp drivers and groups, hold driver |
+| strongarm           | xschem/strongarm.sch       | StrongARM with SR latch, 5-bit capacitive trim, CAL isolation    |
+| power_array         | xschem/power_array.sch     | 16 coarse and 64 fine PMOS units, one NAND driver each with HOLD |
+| c_out               | xschem/c_out.sch           | 200 pF of cap_cmim                                               |
+| elm_railkeep        | spice/elm_railkeep.spice   | top cell, clock and enable buffers, controller bridges           |
+| railkeep_ctrl       | rtl/railkeep_ctrl.sv       | OFF, CAL, SEARCH, TRACK and RELOCK state machine                 |
+| railkeep_clock_gate | rtl/railkeep_clock_gate.sv | latch-based clock gate, the kit's sg13g2_lgcp_1 after synthesis  |
 
 ## 2. Pins
 
