@@ -494,5 +494,27 @@ table gives its cause and the fix that was made.
      - No clock gating of the thermometer registers, so all 314 registers
        and the clock tree toggle at 40 MHz. The flow's power report (slow
        Liberty) gives 0.61 mW of clock and 0.66 mW of registers
-     - None yet. Clock gating of the thermometer groups, a controller and
-       flow change, is the next step, and the quiescent row stays open
+     - Every register is clocked in one of 19 groups behind the kit's
+       integrated clock gate (rtl/railkeep_clock_gate.sv, sg13g2_lgcp_1 in
+       the flow). The thermometer outputs are gated in groups of eight from
+       the code, the re-lock registers by state and the others by a compare
+       of next and present value. With EN low the logic then drew 126 uA,
+       most of it in the clock tree, which CTS had built from sg13g2_buf_16.
+       With sg13g2_buf_4 it draws 51 uA with EN low and 66 uA in the first
+       10 ns after EN rises (gate level, typical, 1.2 V, 110 ns run,
+       /work/runs/gating/ng/gated2_110n). TRACK was not reached on
+       transistors. There the typical Liberty gives 405 uW against 1614 uW
+       before (OpenSTA report_power with the activity of the routed netlist
+       replaying the logic bench's typical 0.1 mA case,
+       /work/runs/gating/power), still several times the 35 uA budget, so
+       the quiescent row stays open
+   * - With the registers gated, the controller built by Verilator started
+       the logic bench with CAL low and the re-lock leap and the TRACK stride
+       at zero, and load_slow_0.1mA ended with trim 0 instead of -6
+     - Verilator starts every variable at zero and sees no falling edge of
+       the reset when EN is low from the start. Ungated registers were
+       cleared by the clock edges under reset, and gated ones received none
+     - Every gate passes one edge as the reset begins. Icarus and a Verilator
+       build of the bench then match the ungated controller on every output,
+       the state and the code in all 48,234 cycles of the 70 cases
+       (/work/runs/gating/lockstep)
