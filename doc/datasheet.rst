@@ -256,9 +256,9 @@ The areas of the macro's parts are listed below.
      - 0.133 mm2
      - 37 cap_cmim devices of 60 by 60 um
    * - controller
-     - 0.155 mm2 (routed die, 66 592 um2 of cells)
-     - ``make flow``, 5577 cells, OpenROAD flow with the kit's slow and fast
-       Liberty
+     - 0.167 mm2 (routed die, 69 363 um2 of cells)
+     - ``make flow`` of revision 29bd7f1, 6186 cells, OpenROAD flow with the
+       kit's slow and fast Liberty
    * - other blocks
      - not drawn
      -

@@ -100,8 +100,13 @@ project, the entry names the later work, which is also on signoff/pending.
        about 40 uA against a 35 uA budget
      - medium
      - Clock the registers only in the group at the code's edge
-     - Not yet made: the routed controller has no clock gating. logic_ua
-       comes from make quiescent-gates, which has not finished
+     - Made: every register sits in one of 19 groups behind the kit's
+       integrated clock gate, the thermometer outputs in groups of eight.
+       The gate-level logic draws 51 uA with EN low at typical, 1.2 V (716
+       uA before), and the typical Liberty gives about 405 uW in TRACK, so
+       the budget is still missed. logic_ua needs the 2.1 us gate-level run
+       (make quiescent-gates), which has not been run (pending: quiescent,
+       gate_level_quiescent)
 
 2. Cases from the second review
 ===============================
