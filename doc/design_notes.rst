@@ -496,3 +496,38 @@ table gives its cause and the fix that was made.
        Liberty) gives 0.61 mW of clock and 0.66 mW of registers
      - None yet. Clock gating of the thermometer groups, a controller and
        flow change, is the next step, and the quiescent row stays open
+   * - The whole CI run took 86 min 35 s and 514 CPU minutes on 8 cores
+       against 60 minutes, with one regulate run at 11 to 14 CPU minutes
+     - About 88 % of a regulator run's CPU time is spent loading the PSP
+       and rppd models, some 5 ms for each Newton iteration of the whole
+       circuit, at about 3 iterations a time point. Factoring and solving
+       the 3,968 equations take 9 %. In TRACK each 25 ns clock holds 147
+       time points. 67 of them lie in the 3 ns of decision steps, where
+       every vertex restarts the step at a tenth of the last one, but they
+       converge in about 1.6 iterations each and carry some 15 % of the
+       iterations. Most of the other 80 sit at the 0.5 ns maximum step or
+       follow the clock and code edges
+     - None in the solver settings. Each candidate was run on regulate at
+       typical, 1.32 V, 3 mA (first 2 us, then the whole run), then at
+       slow, 0.9 V, 0.1 mA and on load_step at fast (signoff sim,
+       schematic blocks with the extracted droop path, /work/runs/speed).
+       KLU gave the same figures in 2 % less CPU time, but its operating
+       point failed (next entry). Decision-step vertices every 0.5 ns cut
+       the time points by 15 %, regulate at typical from 14.0 to 13.6 CPU
+       minutes and at slow from 14.0 to 11.7 with the same figures, but
+       changed the outcome of load_step at fast (entry after next). A 1 ns maximum step saved 8 % of the
+       iterations over the first 2 us and was not carried further, because
+       runs with a 1 ns step had stopped before. The decks already save
+       only the vectors that the measurements and curves read
+   * - With the KLU solver the operating point of regulate at typical,
+       1.32 V, 3 mA failed in dynamic and true gmin stepping and in source
+       stepping, ngspice fell back to its transient operating point, and
+       the log held 1,556 rppd vmax warnings
+     - Not isolated. The same deck with the default Sparse 1.3 solver
+       converges in dynamic gmin stepping with no warning, and with KLU the
+       operating points of regulate at slow, 0.9 V, 0.1 mA and of load_step
+       at fast converged (both runs were stopped after them)
+     - The regulator decks keep Sparse 1.3. The KLU run's transient figures
+       agreed (vout_error 1.03181 against 1.0318 mV, settling 3.54929 us,
+       trim -1, no zone event) in 13.7 against 14.1 CPU minutes
+       (/work/runs/speed/klu_reg_typ against base_reg_typ)
