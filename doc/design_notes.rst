@@ -531,3 +531,20 @@ table gives its cause and the fix that was made.
        agreed (vout_error 1.03181 against 1.0318 mV, settling 3.54929 us,
        trim -1, no zone event) in 13.7 against 14.1 CPU minutes
        (/work/runs/speed/klu_reg_typ against base_reg_typ)
+   * - load_step at fast ended with regulated = 0 (no recovery, VOUT 784 mV
+       at 12 us) when the decision-step vertices alone moved from 0.25 to
+       0.5 ns, against regulated = 1 and recovery 1.79 us with 0.25 ns
+       (/work/runs/speed/dec05_step_fast against base_step_fast)
+     - The two runs part near the end of CAL (2.79 us) and lock on
+       different paths. With 0.5 ns the tracking at 0.4 mA sits 15 to 37 mV
+       above target before the step, as in crossing_fast_cold_high and the
+       logic bench's load_fast_0.4mA case. A tighter run of the same deck
+       with a 0.25 ns maximum step follows the 0.25 ns vertices through the
+       start-up (the same lock, VOUT within 0.1 mV at 7.9 us) and gives
+       regulated = 1, undershoot 110.92 mV, peak after 56.59 mV and
+       recovery 1.95 us against 110.01 mV, 54.25 mV and 1.79 us
+       (/work/runs/speed/exp/step_fast_tmax025, 27.3 CPU minutes)
+     - The 0.25 ns vertices stay. The recovery and peak after the step at
+       fast move by 0.16 us and 2.3 mV with the time points, and the
+       start-up at fast can take another path, so those figures carry that
+       spread
