@@ -540,8 +540,8 @@ table gives its cause and the fix that was made.
        above target before the step, as in crossing_fast_cold_high and the
        logic bench's load_fast_0.4mA case. A tighter run of the same deck
        with a 0.25 ns maximum step follows the 0.25 ns vertices through the
-       start-up (the same lock, VOUT within 0.1 mV at 7.9 us) and gives
-       regulated = 1, undershoot 110.92 mV, peak after 56.59 mV and
+       start-up (the same lock, VOUT within 0.06 mV from 3.5 to 8 us) and
+       gives regulated = 1, undershoot 110.92 mV, peak after 56.59 mV and
        recovery 1.95 us against 110.01 mV, 54.25 mV and 1.79 us
        (/work/runs/speed/exp/step_fast_tmax025, 27.3 CPU minutes)
      - The 0.25 ns vertices stay. The recovery and peak after the step at
