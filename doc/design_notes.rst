@@ -543,8 +543,13 @@ table gives its cause and the fix that was made.
        start-up (the same lock, VOUT within 0.06 mV from 3.5 to 8 us) and
        gives regulated = 1, undershoot 110.92 mV, peak after 56.59 mV and
        recovery 1.95 us against 110.01 mV, 54.25 mV and 1.79 us
-       (/work/runs/speed/exp/step_fast_tmax025, 27.3 CPU minutes)
-     - The 0.25 ns vertices stay. The recovery and peak after the step at
-       fast move by 0.16 us and 2.3 mV with the time points, and the
-       start-up at fast can take another path, so those figures carry that
-       spread
+       (/work/runs/speed/exp/step_fast_tmax025, 27.3 CPU minutes).
+       Vertices every 0.1 ns follow the same start-up (within 0.03 mV) and
+       give 109.82 mV, 55.95 mV and recovery 1.54 us
+       (/work/runs/speed/exp/step_fast_dec01, 32.1 CPU minutes). The comp
+       groups and HOLD fire in turn for about 1.4 us after the step, and
+       their cycles land differently with the time points
+     - The 0.25 ns vertices stay. At fast the recovery after the step
+       moves between 1.54 and 1.95 us and the peak after it between 54.3
+       and 56.6 mV with the time points alone, and the start-up can take
+       another path, so those figures carry that spread
