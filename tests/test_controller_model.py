@@ -51,23 +51,23 @@ def bench_image(tmp_path_factory):
     return work
 
 
-@pytest.mark.parametrize("first, last", CASES)
-def test_model_follows_rtl_through_relock(bench_image, first, last):
+def replay_cases(bench_image, first, last):
     logic_bench.simulate("bench.vvp", str(bench_image), ["+steps", f"+first={first}", f"+last={last}"])
     with open(bench_image / "steps.txt") as steps:
         cycles, mismatches, states = replay(steps.read())
     assert cycles > 600 * (last - first + 1)
-    assert RELOCK in states
     assert mismatches == []
+    return states
+
+
+@pytest.mark.parametrize("first, last", CASES)
+def test_model_follows_rtl_through_relock(bench_image, first, last):
+    assert RELOCK in replay_cases(bench_image, first, last)
 
 
 @pytest.mark.parametrize("first, last", TRACK_CASES)
 def test_model_follows_rtl_in_track(bench_image, first, last):
-    logic_bench.simulate("bench.vvp", str(bench_image), ["+steps", f"+first={first}", f"+last={last}"])
-    with open(bench_image / "steps.txt") as steps:
-        cycles, mismatches, _ = replay(steps.read())
-    assert cycles > 600 * (last - first + 1)
-    assert mismatches == []
+    replay_cases(bench_image, first, last)
 
 
 def test_replay_catches_a_wrong_code():
