@@ -82,7 +82,7 @@ sign-off run, with minimum, typical and maximum for every row.
 | Residual offset after trim         | 48 of 50       | 50 of 50 at -40 C and at 125 C (-3.25 to 2.74 mV)        | offset_mc, schematic with mismatch, slow, 0.9 V, CI sign-off run of 465d13b | met |
 | Untrimmed offset (sigma)           | reported       | 6.71 mV at -40 C, 8.35 mV at 125 C                       | offset_mc, as above                                            | reported |
 | Trim span, smaller side            | 40 mV          | 41.9 mV least over the corners and five crossings        | trim_span, schematic, crossings run                            | met |
-| Quiescent current                  | 150 uA (80)    | no figure; the gate-level logic alone draws 716 uA with EN low (120 ns run) | quiescent_gates, gate level, /work/runs/gates/exp/g1_typ_120n | open |
+| Quiescent current                  | 150 uA (80)    | no figure; with clock gating the gate-level logic alone draws 51 uA with EN low (716 uA before), and about 405 uW in TRACK on the typical Liberty | quiescent_gates cut to 110 ns, gate level, /work/runs/gating/ng/gated2_110n; OpenSTA report_power, /work/runs/gating/power | open |
 | Model against transistors          | 20 %           | 10.16 typical, 1.38 slow, 0.63 fast                      | model bench, model and warm-start transistor step, CI sign-off run of 465d13b | met |
 | Logic slack, slow / fast Liberty   | 0 ns           | 0.583 / 0.071 ns, register to register 1.047 ns within 12.5 ns at slow | flow, routed, CI sign-off run of 465d13b       | met |
 | Routing violations                 | 0              | 0, with 5577 cells, 66 592 um2 of cells on a 0.155 mm2 die | flow, as above                                               | met |
