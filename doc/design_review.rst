@@ -238,11 +238,16 @@ it. All runs are on the schematic unless the row says extracted.
      - high
      - HOLD was not armed in SEARCH, because on the plant it made the
        search end 180 units high at 3 mA. The light-load ripple with a
-       large unit stays open: on the plant with the schematic fast unit
-       (29.7 uA) tracking at 0.1 and 0.4 mA gives 30 mV, and five recorded
-       attempts on the tracking rule did not mend it
-     - make crossings (fast_cold_high); logic bench cases load_fast_0.1mA,
-       load_fast_0.4mA and between_fast_0.4mA (listed misses)
+       large unit came from the proportional kick and the move spacing,
+       which held each code for about 200 ns. TRACK now dithers one unit on
+       the latest decision and waits out hunting next to a turn, so the
+       plant with the fast unit (29.7 uA) tracks at 0.1 and 0.4 mA with 8.1
+       and 6.3 mV of ripple (30 mV before)
+     - load_step at the fast_cold_high crossing regulates again: undershoot
+       96.2 mV, peak after the step 31.0 mV, recovery 1.20 us (signoff sim
+       crossings/crossings.toml load_step, revision e7967f0,
+       /work/runs/me/cross_fch); logic bench cases load_fast_0.1mA,
+       load_fast_0.4mA and between_fast_0.4mA pass
    * - L6
      - CPU time: regulate 12 and load_step 17 CPU minutes against budgets
        of 5 and 8
