@@ -234,9 +234,16 @@ typical and 334 mV at fast.
 ===================
 
 Each block's shortest bench was run once at the crossings that the operating
-ranges allow, outside sign-off. The table below gives their figures.
+ranges allow, outside sign-off, with the controller of revision 6059cad. The
+table below gives their figures.
 
 .. include:: crossings_table.rst
+
+The controller's tracking rule changed after that run. load_step at
+fast_cold_high was run again with the new rule (signoff sim, revision
+e7967f0) and now regulates, with an undershoot of 96.2 mV, a peak after the
+step of 31.0 mV and a recovery of 1.20 us. The other crossings were not run
+again.
 
 8. Area
 =======
