@@ -69,31 +69,31 @@ sign-off run, with minimum, typical and maximum for every row.
 
 | Row                                | Limit          | Result                                                   | Run, netlist                                                   | Status |
 |------------------------------------|----------------|----------------------------------------------------------|----------------------------------------------------------------|--------|
-| VOUT mean error                    | 15 mV          | 0.13 to 3.70 mV in all 12 runs                           | regulate, CI sign-off run of 465d13b, 3 corners x 0.9/1.32 V x 0.1/3 mA | met |
-| Ripple                             | 30 mV          | 19.5 mV typical, 17.2 mV slow, 0.77 mV fast at 1.32 V, 0.1 mA; under 0.04 mV elsewhere | regulate, as above                   | met |
-| Settling from enable               | 10 us          | 2.82 to 5.54 us                                          | regulate, as above                                             | met |
+| VOUT mean error                    | 15 mV          | 0.11 to 4.84 mV in all 12 runs                           | regulate, CI sign-off run of 29bd7f1, 3 corners x 0.9/1.32 V x 0.1/3 mA | met |
+| Ripple                             | 30 mV          | 15.9 mV fast, 7.0 mV typical, 3.2 mV slow at their worst (1.32 V); 0.15 to 0.59 mV at 0.9 V | regulate, as above                   | met |
+| Settling from enable               | 10 us          | 2.82 to 5.43 us                                          | regulate, as above                                             | met |
 | Zone flags after LOCKED            | 0              | 0 in all 12 runs                                         | regulate, as above                                             | met |
-| Whole sequence, typical and every corner | regulated = 1 | 1 at slow, typical and fast                       | load_step, CI sign-off run of 465d13b | met |
-| Undershoot, 0.4 to 3 mA            | 180 mV (120)   | 109.75 slow, 90.56 typical, 110.01 fast                  | load_step, as above                                            | met, stretch met |
-| Peak after the step (project)      | 40 mV          | 2.9 slow, 30.0 typical, 54.3 fast                        | load_step, as above                                            | open |
-| Recovery after the step (project)  | 1.5 us         | 1.76 slow, 1.69 typical, 1.79 fast                       | load_step, as above                                            | open |
-| Release peak (project)             | 40 mV (90 each HOLD cycle) | 76.4 slow, 90.0 typical, 93.5 fast           | load_release from a warm start at 3 mA, CI sign-off run of 465d13b | open |
-| Release recovery (project)         | 1.5 us         | 2.04 typical, 1.57 fast, none at slow                    | load_release, as above                                         | open |
-| Residual offset after trim         | 48 of 50       | 50 of 50 at -40 C and at 125 C (-3.25 to 2.74 mV)        | offset_mc, schematic with mismatch, slow, 0.9 V, CI sign-off run of 465d13b | met |
+| Whole sequence, typical and every corner | regulated = 1 | 1 at slow, typical and fast                       | load_step, CI sign-off run of 29bd7f1 | met |
+| Undershoot, 0.4 to 3 mA            | 180 mV (120)   | 109.64 slow, 90.26 typical, 110.89 fast                  | load_step, as above                                            | met, stretch met |
+| Peak after the step (project)      | 40 mV          | 2.9 slow, 25.1 typical, 55.5 fast                        | load_step, as above                                            | open |
+| Recovery after the step (project)  | 1.5 us         | 1.76 slow, 1.99 typical, 1.63 fast                       | load_step, as above                                            | open |
+| Release peak (project)             | 40 mV (90 each HOLD cycle) | 76.2 slow, 91.3 typical, 93.3 fast           | load_release from a warm start at 3 mA, CI sign-off run of 29bd7f1 | open |
+| Release recovery (project)         | 1.5 us         | 1.30 typical, 1.61 fast, none at slow                    | load_release, as above                                         | open |
+| Residual offset after trim         | 48 of 50       | 50 of 50 at -40 C and at 125 C (-3.25 to 2.74 mV)        | offset_mc, schematic with mismatch, slow, 0.9 V, CI sign-off run of 29bd7f1 | met |
 | Untrimmed offset (sigma)           | reported       | 6.71 mV at -40 C, 8.35 mV at 125 C                       | offset_mc, as above                                            | reported |
-| Trim span, smaller side            | 40 mV          | 41.9 mV least over the corners and five crossings        | trim_span, schematic, crossings run                            | met |
-| Quiescent current                  | 150 uA (80)    | no figure; with clock gating the gate-level logic alone draws 51 uA with EN low (716 uA before), and about 405 uW in TRACK on the typical Liberty | quiescent_gates cut to 110 ns, gate level, /work/runs/gating/ng/gated2_110n; OpenSTA report_power, /work/runs/gating/power | open |
-| Model against transistors          | 20 %           | 10.16 typical, 1.38 slow, 0.63 fast                      | model bench, model and warm-start transistor step, CI sign-off run of 465d13b | met |
-| Logic slack, slow / fast Liberty   | 0 ns           | 0.583 / 0.071 ns, register to register 1.047 ns within 12.5 ns at slow | flow, routed, CI sign-off run of 465d13b       | met |
-| Routing violations                 | 0              | 0, with 5577 cells, 66 592 um2 of cells on a 0.155 mm2 die | flow, as above                                               | met |
-| Logic bench failures               | 0              | 11 listed misses of 70 cases                             | logic, Icarus                                                  | open |
+| Trim span, smaller side            | 40 mV          | 43.2 slow, 54.4 typical, 69.8 fast; 41.9 mV least over the five crossings | trim_span, schematic, CI sign-off run of 29bd7f1 and crossings run | met |
+| Quiescent current                  | 150 uA (80)    | no figure; analog part 63.2 uA; with clock gating the gate-level logic alone draws 51 uA with EN low (716 uA before), and about 405 uW in TRACK on the typical Liberty | quiescent, CI sign-off run of 29bd7f1; quiescent_gates cut to 110 ns, gate level, /work/runs/gating/ng/gated2_110n; OpenSTA report_power, /work/runs/gating/power | open |
+| Model against transistors          | 20 %           | 0.55 typical, 1.43 slow, 0.43 fast                       | model bench, model and warm-start transistor step, CI sign-off run of 29bd7f1 | met |
+| Logic slack, slow / fast Liberty   | 0 ns           | 0.570 / 0.078 ns, register to register 1.014 ns within 12.5 ns at slow | flow, routed, CI sign-off run of 29bd7f1       | met |
+| Routing violations                 | 0              | 0, with 6186 cells, 69 363 um2 of cells on a 0.167 mm2 die | flow, as above                                               | met |
+| Logic bench failures               | 0              | 5 listed misses of 70 cases                              | logic, Icarus, CI sign-off run of 29bd7f1                                     | open |
 | Unknown outputs after reset        | 0              | 0                                                        | logic, Icarus                                                  | met |
-| Droop response (droop path row)    | 3 ns           | 4.89 typical, 5.80 slow, 5.3 fast                        | droop_response, extracted, signoff run of droop_path           | open |
-| HOLD set / release (project)       | 3.4 / 3 ns     | 4.60 to 5.00 and 5.48 to 5.50 ns                         | load_release on the extracted droop path, CI sign-off run of 465d13b | open |
+| Droop response (droop path row)    | 3 ns           | 4.89 typical, 5.80 slow, 5.33 fast                       | droop_response, extracted, signoff run of droop_path, CI sign-off run of 29bd7f1  | open |
+| HOLD set / release (project)       | 3.4 / 3 ns     | 4.60 to 5.00 and 5.48 to 5.50 ns                         | droop_response on the extracted droop path, CI sign-off run of 29bd7f1 | open |
 | Droop path area                    | reported       | 11 498 um2                                               | droop_path, drawn layout                                       | reported |
 
 Every figure above comes from the clean-clone CI sign-off run of revision
-465d13b (SIGNOFF OPEN, every failing item on signoff/pending) unless its
+29bd7f1 (SIGNOFF OPEN, every failing item on signoff/pending) unless its
 row names another run. The datasheet's electrical characteristics hold every
 figure of that run.
 
@@ -109,28 +109,29 @@ yield_fast).
 | fast    | 95.05 %    | 100 %                     | 78.1 %         | 113.3 / 141.6 mV      |
 
 Run time of each bench, from the clean-clone CI sign-off run of revision
-c6338ea (8 runs at once on 8 cores, one ngspice thread a run), measured by
-scripts/run_times.py as the time from a run's deck to its last file. With no
-more runs than cores, this is close to each run's CPU time. The plan's
-budgets are design budgets, not CI gates, and every one that is missed stands
-on signoff/pending (ci_time, gate_level_quiescent).
+29bd7f1 (8 runs at once on 8 cores, one ngspice thread a run), measured by
+scripts/run_times.py as the time from a run's deck to its last file. The
+flow's two threads and the logic bench shared the cores with them in the
+first half of the run, so these minutes are somewhat above each run's CPU
+time. The plan's budgets are design budgets, not CI gates, and every one
+that is missed stands on signoff/pending (ci_time, gate_level_quiescent).
 
 | Bench                    | Runs | Minutes a run (least to most) | Plan's budget a run | Minutes in all |
 |--------------------------|------|-------------------------------|---------------------|----------------|
-| regulate                 | 12   | 11.3 to 14.4                  | 5                   | 151.3          |
-| load_step                | 3    | 19.2 to 21.1                  | 8                   | 60.8           |
-| load_release             | 3    | 11.7 to 12.5                  | none                | 36.4           |
-| offset_mc (one sample)   | 100  | 0.4 to 0.6                    | 0.5                 | 46.2           |
-| model (block decks, step)| 9    | 0.7 to 7.3                    | none                | 24.6           |
-| droop_response           | 5    | 2.5 to 4.2                    | none                | 16.8           |
-| quiescent (d_cosim)      | 1    | 5.0                           | none                | 5.0            |
-| quiescent, gate level    | 0    | 120 ns in 19.8 CPU minutes, so about 5 to 6 hours for the 2.1 us window (not run) | 25 | -    |
-| trim_span                | 3    | 1.1 to 1.2                    | none                | 3.4            |
-| faults (three patches)   | 15   | 0.6 to 4.9                    | none                | 28.9           |
-| whole sign-off run       | 151  | -                             | 200 CPU minutes     | 373.4          |
+| regulate                 | 12   | 13.1 to 18.1                  | 5                   | 190.7          |
+| load_step                | 3    | 25.8 to 27.9                  | 8                   | 81.1           |
+| load_release             | 3    | 11.3 to 12.0                  | none                | 35.1           |
+| offset_mc (one sample)   | 100  | 0.4 to 0.7                    | 0.5                 | 48.1           |
+| model (block decks, step)| 12   | 0.6 to 7.1                    | none                | 29.2           |
+| droop_response           | 5    | 2.9 to 5.4                    | none                | 18.6           |
+| quiescent (d_cosim)      | 1    | 3.7                           | none                | 3.7            |
+| quiescent, gate level    | 0    | 110 ns in about 23 CPU minutes, so about 5 to 6 hours for the 2.1 us window (not run) | 25 | -    |
+| trim_span                | 3    | 1.1 to 1.2                    | none                | 3.5            |
+| faults (three patches)   | 15   | 0.6 to 5.1                    | none                | 26.4           |
+| whole sign-off run       | 154  | -                             | 200 CPU minutes     | 436.4          |
 
-The whole CI run of that revision took 67 min 46 s on 8 cores; the CI of the
-hand-in after it took 3584 s.
+The whole CI run of that revision took 75 min 46 s on 8 cores, with 437 CPU
+minutes of user time.
 
 ## 4. Use
 
