@@ -414,9 +414,11 @@ table gives its cause and the fix that was made.
      - The NMOS pair at VH (0.84 V) sits close to VIN at 0.9 V, so its
        tail and loads run short of headroom once the pair's threshold
        moves. Without mismatch the trip stays near VH
-     - None yet. The fast yield is computed from the 3 samples that trip
-       and stays on the pending list. The ZH pair's headroom at 0.9 V
-       must be rechecked with mismatch
+     - None yet. The fast yield is computed from the samples that trip
+       and stays on the pending list. With 8 samples, 2 have no trip point
+       and make yield stops there, so the model step of revision fbcb1e0
+       was run by hand on the other 6 (lock yield 98.4 % at fast). The ZH
+       pair's headroom at 0.9 V must be rechecked with mismatch
    * - A warm start at typical and fast swings VOUT between 0.75 and 0.84 V
        for about 2 us before LOCKED (code 7 to 15 against a balance of 22)
      - The first search move of 32 units after a preset is larger than

@@ -97,16 +97,18 @@ Every figure above comes from the clean-clone CI sign-off run of revision
 row names another run. The datasheet's electrical characteristics hold every
 figure of that run.
 
-The model's yield at VIN 0.9 V (`make yield`, 2,000 samples, seed 1) is
-given below. Its sigmas come from 5 mismatch samples of each block at each
-corner, and at fast only 3 of them have a ZH trip point (signoff/pending,
-yield_fast).
+The model's yield at VIN 0.9 V (2,000 samples, seed 1) is given below, with
+the controller rules of revision fbcb1e0. Its sigmas come from 8 mismatch
+samples of each block at each corner. At fast 2 of the 8 samples have no ZH
+trip point, so `make yield` stops after the block runs with that error, and
+the model step (`python3 -m railkeep.model yield`) was then run by hand on
+the 6 samples that ran (signoff/pending, yield_fast).
 
 | Corner  | Lock yield | Undershoot 180 mV or less | 120 mV or less | Undershoot mean / max |
 |---------|------------|---------------------------|----------------|-----------------------|
-| typical | 100 %      | 100 %                     | 97.0 %         | 107.9 / 129.2 mV      |
-| slow    | 100 %      | 100 %                     | 93.6 %         | 112.9 / 129.8 mV      |
-| fast    | 95.05 %    | 100 %                     | 78.1 %         | 113.3 / 141.6 mV      |
+| typical | 100 %      | 100 %                     | 95.7 %         | 108.2 / 132.2 mV      |
+| slow    | 100 %      | 100 %                     | 91.55 %        | 113.2 / 133.3 mV      |
+| fast    | 98.4 %     | 100 %                     | 76.2 %         | 113.4 / 137.3 mV      |
 
 Run time of each bench, from the clean-clone CI sign-off run of revision
 29bd7f1 (8 runs at once on 8 cores, one ngspice thread a run), measured by
