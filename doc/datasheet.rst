@@ -93,7 +93,8 @@ The macro has the pins listed below.
      - 40 MHz controller clock
    * - EN
      - input
-     - enable, active high
+     - enable, active high. It must be held low while VIN comes up, because
+       the controller is reset only while EN is low (section 6)
    * - LOCKED
      - output
      - high once tracking holds
@@ -170,10 +171,12 @@ transient.
 6. Start-up timing
 ==================
 
-The start-up sequence at typical, 1.32 V and 3 mA is given below, from the
-regulate bench (``signoff sim signoff/elm-railkeep.toml regulate --corner
-typical --at vdd=1.32 --at iload=3m``, extracted droop path, RTL
-controller). EN rises at 0.1 us.
+EN must be held low while VIN comes up, and rise once VIN is within 0.9 to
+1.32 V. The controller is reset only while EN is low, so with EN tied to VIN
+the trim and the code are undefined. The start-up sequence at typical,
+1.32 V and 3 mA is given below, from the regulate bench (``signoff sim
+signoff/elm-railkeep.toml regulate --corner typical --at vdd=1.32 --at
+iload=3m``, extracted droop path, RTL controller). EN rises at 0.1 us.
 
 .. list-table::
    :header-rows: 1

@@ -259,6 +259,12 @@ it. All runs are on the schematic unless the row says extracted.
        still over the budgets of 5 and 8, so the row stays open
      - The README records the CPU time of each bench from the sign-off run
        (pending item ci_time)
+   * - L7
+     - EN tied to VIN gives no reset, so LOCKED, ZEN and HEN stay unknown
+       and CAL has not ended 5 us later (Icarus)
+     - medium
+     - EN held low while VIN comes up (pin tables, datasheet section 6)
+     - no bench in the project
 
 4. Findings on the high-side change
 ===================================

@@ -9,7 +9,8 @@
 VALUES_CSV is the spec/values.csv that `signoff run` leaves, RUN_NAME names
 that run in the table's caption, and the rows' words and limits come from
 the sign-off configuration. A row that the run left with no figure is listed
-as such; its reason stands on signoff/pending.
+as such, and its reason stands on signoff/pending. The quiescent rows are
+written as missed instead, with the figures of the runs outside sign-off.
 """
 
 import csv
@@ -21,6 +22,20 @@ import tomllib
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CONFIGS = ["signoff/elm-railkeep.limits.toml", "signoff/elm-railkeep.toml"]
 NETLIST_WORDS = {"schematic": "schematic", "extracted": "extracted", "model": "model"}
+
+# Rows the sign-off run gives no figure for, but which runs outside it
+# already miss. They are written as missed, with the figures and their runs,
+# so that the table does not read as if they might still be met.
+QUIESCENT_MISSED = (
+    "missed, no iq_ua printed. The logic alone draws about 405 uW in TRACK "
+    "(some 340 uA at 1.2 V, OpenSTA report_power on the routed controller with "
+    "the typical Liberty, outside CI) beside the analog part's 63.2 uA "
+    "(quiescent, CI sign-off run of revision 29bd7f1)"
+)
+MISSED_OUTSIDE_RUN = {
+    "quiescent": ["-", QUIESCENT_MISSED, "-", "Liberty (logic), schematic (analog)"],
+    "quiescent_stretch": ["-", "missed, as the row above", "-", "Liberty (logic), schematic (analog)"],
+}
 
 
 class TableError(Exception):
@@ -74,7 +89,8 @@ def table(values, run):
         "Netlist is the top level's as the run labels it. Every run of the whole "
         "regulator holds the droop path as extracted from its layout (capacitance "
         "only) and the other blocks as schematics. A row with no figure has its "
-        "reason on signoff/pending."
+        "reason on signoff/pending, and a row marked missed is missed by the "
+        "figures of the runs that it names."
     )
     lines = textwrap.wrap(caption, 76) + [
         "",
@@ -102,6 +118,8 @@ def table(values, run):
                 typical_text = f"{number(min(typical))} to {number(max(typical))}"
             netlists = sorted({NETLIST_WORDS.get(netlist, netlist) for _, _, netlist in found})
             cells = [number(min(numbers)), typical_text, number(max(numbers)), ", ".join(netlists)]
+        elif spec["name"] in MISSED_OUTSIDE_RUN:
+            cells = MISSED_OUTSIDE_RUN[spec["name"]]
         else:
             cells = ["no figure", "-", "-", "-"]
         lines += [

@@ -52,7 +52,7 @@ The macro has the following pins.
 | VREF                                        | input     | 1.0 V reference, drawn from by the ladder only      |
 | IBIAS                                       | input     | 5 uA bias current sunk by the macro                 |
 | CLK                                         | input     | 40 MHz controller clock                             |
-| EN                                          | input     | enable, active high                                 |
+| EN                                          | input     | enable, active high. EN must be held low while VIN comes up, and rise once VIN is within 0.9 to 1.32 V. The controller is reset only while EN is low, so with EN tied to VIN the trim and the code are undefined |
 | LOCKED                                      | output    | high once tracking holds                            |
 | CODE[10:0], TRIM[4:0]                       | output    | present array code and trim, for read-back          |
 | PRESET, PRESET_CODE[10:0], PRESET_TRIM[4:0] | input     | warm start from a stored code and trim              |
@@ -82,7 +82,7 @@ sign-off run, with minimum, typical and maximum for every row.
 | Residual offset after trim         | 48 of 50       | 50 of 50 at -40 C and at 125 C (-3.25 to 2.74 mV)        | offset_mc, schematic with mismatch, slow, 0.9 V, CI sign-off run of 29bd7f1 | met |
 | Untrimmed offset (sigma)           | reported       | 6.71 mV at -40 C, 8.35 mV at 125 C                       | offset_mc, as above                                            | reported |
 | Trim span, smaller side            | 40 mV          | 43.2 slow, 54.4 typical, 69.8 fast; 41.9 mV least over the five crossings | trim_span, schematic, CI sign-off run of 29bd7f1 and crossings run | met |
-| Quiescent current                  | 150 uA (80)    | no figure; analog part 63.2 uA; with clock gating the gate-level logic alone draws 51 uA with EN low (716 uA before), and about 405 uW in TRACK on the typical Liberty | quiescent, CI sign-off run of 29bd7f1; quiescent_gates cut to 110 ns, gate level, /work/runs/gating/ng/gated2_110n; OpenSTA report_power, /work/runs/gating/power | open |
+| Quiescent current                  | 150 uA (80)    | missed. No iq_ua is printed, but the logic alone draws about 405 uW in TRACK on the typical Liberty (some 340 uA at 1.2 V), beside the analog part's 63.2 uA | analog part from quiescent, CI sign-off run of 29bd7f1. Logic from OpenSTA report_power on the routed controller replaying the logic bench's typical 0.1 mA case, outside CI (/work/runs/gating/power) | missed |
 | Model against transistors          | 20 %           | 0.55 typical, 1.43 slow, 0.43 fast                       | model bench, model and warm-start transistor step, CI sign-off run of 29bd7f1 | met |
 | Logic slack, slow / fast Liberty   | 0 ns           | 0.570 / 0.078 ns, register to register 1.014 ns within 12.5 ns at slow | flow, routed, CI sign-off run of 29bd7f1       | met |
 | Routing violations                 | 0              | 0, with 6186 cells, 69 363 um2 of cells on a 0.167 mm2 die | flow, as above                                               | met |
