@@ -133,7 +133,10 @@ that is missed stands on signoff/pending (ci_time, gate_level_quiescent).
 | whole sign-off run       | 154  | -                             | 200 CPU minutes     | 436.4          |
 
 The whole CI run of that revision took 75 min 46 s on 8 cores, with 437 CPU
-minutes of user time.
+minutes of user time, against the plan's 60 minutes. The latest clean-clone
+CI run, of revision 0dfb554, gives the same datasheet table and took
+86 min 36 s (the sign-off of elm-railkeep 3660 s, its faults 1115 s). Its
+CPU time was not recorded (signoff/pending, ci_time).
 
 ## 4. Use
 
